@@ -1,0 +1,61 @@
+import json
+from pathlib import Path
+
+from omegapole.emit.spice import _number
+
+TITLES = {"ldo_essf": ("essf", "E-SSF output resistance at the operating point"),
+          "ldo_ssf": ("ssf", "Plain SSF output resistance at the operating point")}
+FREQUENCY_HZ = 100.0
+
+
+def _mos(name, pins, model, size):
+    return f"{name} {' '.join(pins)} {model} w={_number(size['w_um'])} l={_number(size['l_um'])} ng={size['ng']}"
+
+
+def rout_deck(sizing, source):
+    cell = sizing["cell"]
+    bench = sizing["bench"]
+    name, title = TITLES[cell]
+    ports = {"VIN": "vin", "VSS": "vss", "IN": "in", "OUT": "out", "PB": "pb", "NB": "nb", "VB": "vb"}
+    lines = [
+        f"* {title}",
+        f"* written by 'omegapole emit' from {source}; do not edit",
+        "",
+        "* SUPPLY AND DRIVE",
+        "VIN vin 0 {vdd}",
+        "VSS vss 0 0",
+        f"VDRIVE vin in {bench['drive_drop_v']}",
+    ]
+    if "vb_v" in bench:
+        lines.append(f"VBIAS vb 0 {bench['vb_v']}")
+    lines += [
+        "",
+        "* BIAS REFERENCES",
+        f"IREFN vin nb {bench['ibias_a']:.4g}",
+        _mos("XREFN", ("nb", "nb", "vss", "vss"), "sg13_hv_nmos", bench["reference_nmos"]),
+        f"IREFP pb vss {bench['ibias_a']:.4g}",
+        _mos("XREFP", ("pb", "pb", "vin", "vin"), "sg13_hv_pmos", bench["reference_pmos"]),
+        "",
+        "* GATE OF MP AS THE LOAD",
+        _mos("XLOAD", ("vin", "out", "vin", "vin"), "sg13_hv_pmos", bench["gate_load"]),
+        "",
+        "* DEVICE UNDER TEST",
+        f"XDUT {' '.join(ports[p] for p in sizing['ports'])} {cell}",
+        "ITEST vss out dc 0 ac 1",
+        "",
+        "* v() in an AC measure is the real part, which at 100 Hz is the output resistance",
+        ".ac dec 10 10 1k",
+        f".meas ac rout_ohm find v(out) at={FREQUENCY_HZ:g}",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def write_bench(sizing_path, out_dir="benches"):
+    sizing_path = Path(sizing_path)
+    sizing = json.loads(sizing_path.read_text())
+    out = Path(out_dir) / f"{TITLES[sizing['cell']][0]}.sp"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(rout_deck(sizing, sizing_path.as_posix()))
+    return out

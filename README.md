@@ -1,0 +1,34 @@
+# omegapole
+
+omegapole sizes one family of on-chip regulators: the cascode flipped-voltage-follower LDO whose pass device is driven through a source follower and an enhanced super source follower (E-SSF), with the output node as the dominant pole. It builds its own gm/ID tables with ngspice, sizes the cells from them, writes the netlists, benches and layouts, and compares its predictions with simulation.
+
+The first chip (chips/uc1.toml) is a regulator on IHP SG13G2: VIN 3.0 to 3.6 V, VOUT 1.2 V, 0.1 to 5 mA, 100 pF on chip.
+
+## Set-up
+
+On a fresh machine, from the repository root:
+
+```
+make          # gm/ID tables, sizing, netlists and layouts
+make test     # pytest, including the layout generators
+```
+
+The tools that the project needs come with the machine: Python 3.11 or newer with numpy, scipy and pytest, ngspice 45 with OSDI, KLayout, Magic and Netgen, the ihp-sg13g2 kit under $PDK_ROOT (default /opt/pdk), and `signoff`, the sign-off command. `.ci/run` installs the Python packages into build/venv and runs both commands, then `signoff run signoff/ldo.toml`.
+
+## Sign-off
+
+`signoff run signoff/ldo.toml` judges the layouts (drc, lvs, pex) and the specification rows on the extracted netlists. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending, which lists what is not built or not met yet, and CI prints that list. signoff/ldo.limits.toml and the locked rows of signoff/pending are copies of the project's locked specification and are never edited here.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| chips/ | chip files |
+| omegapole/ | the tool: kit, ngspice runs, gm/ID tables, buffer model and sizing, emitters |
+| sizing/ | sizing reports written by `omegapole size`, with the predictions for each corner |
+| netlist/ | cell netlists written by `omegapole emit` |
+| benches/ | signoff benches (written by `omegapole emit`) and their post scripts |
+| layout/ | KLayout Python generators, one per cell |
+| signoff/ | signoff configuration, the locked limits and the pending list |
+| tests/ | pytest, with tests/cases (our inputs), tests/fixtures (files from elsewhere) and tests/faults (patches) |
+| doc/ | design notes and the design review |
