@@ -1,0 +1,26 @@
+* E-SSF output resistance at the operating point
+* written by 'omegapole emit' from sizing/ldo_essf.json; do not edit
+
+* SUPPLY AND DRIVE
+VIN vin 0 {vdd}
+VSS vss 0 0
+VDRIVE vin in 1.5
+VBIAS vb 0 1.65
+
+* BIAS REFERENCES
+IREFN vin nb 5e-06
+XREFN nb nb vss vss sg13_hv_nmos w=3.25u l=1u ng=1
+IREFP pb vss 5e-06
+XREFP pb pb vin vin sg13_hv_pmos w=11.25u l=1u ng=3
+
+* GATE OF MP AS THE LOAD
+XLOAD vin out vin vin sg13_hv_pmos w=250u l=0.4u ng=25
+
+* DEVICE UNDER TEST
+XDUT vin vss in out pb nb vb ldo_essf
+ITEST vss out dc 0 ac 1
+
+* v() in an AC measure is the real part, which at 100 Hz is the output resistance
+.ac dec 10 10 1k
+.meas ac rout_ohm find v(out) at=100
+.end
