@@ -1,0 +1,145 @@
+Design review
+=============
+
+The regulator plan has two sets of findings. The first set (R1 to R10 and the notes without a fault) is recorded in "Design review of the architecture" and is entered here in our own words. The second set (S1 to S4) came from reading the plan in "omegapole architecture" against its section "Specification". No finding in either set rests on a simulation of the regulator, and the figures in the failing cases are estimates.
+
+In this release only the gm/ID tables and the two buffer cells (ldo_essf and ldo_ssf) with their essf and ssf testbenches are being built. R4 is the one finding whose covering testbenches belong to this release. Every other finding concerns a part that is not built yet. For those the table names the test or testbench that will cover the finding when the part comes, and the pending row that keeps it open until then.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 30 18 16
+
+   * - id
+     - severity
+     - failing case
+     - fix in the design
+     - covering test or run
+     - status
+   * - R1
+     - high
+     - C1 held VSET while the adaptive bias moved I1 eight-fold, so VOUT = VSET + VSG1 jumped by 0.1 to 0.3 V until the outer loop caught up (VSG1 0.71 to 0.99 V at tt for 26/0.4 µm between 20 and 160 µA). VOUT went up on a load rise and down on release. At ss_cold the EA had to hold VSET at 0.12 V.
+     - M1R is a diode below VMIR, which the EA holds, with the same adaptive share and current density as M1. C1 is placed on VMIR, so VSET follows at the diode's speed. Undershoot and overshoot are read over both edges of a 0.1 to 5 to 0.1 mA cycle.
+     - load_step testbench at every corner and mismatch sample, and a model test in which I1 alone is stepped 8 times and VOUT must stay within 5 mV
+     - not built yet, held by ldo:spec:undershoot*
+   * - R2
+     - high
+     - Internal poles at twice fu leave 28° of margin with three poles, 11° with four and −21° with six at fu = 330 MHz. VA1 and Y were not in the pole list.
+     - The sizing works on the summed phase of the nodal model, with VA1, Y and the sense mirror included. For 45° four poles must each sit at 4.5 times the crossover, six at 7 times.
+     - loop testbench rows pm_*, and a model test against a hand phase sum for a known set of poles
+     - not built yet, held by ldo:spec:pm_light*, pm_heavy*, pm_ea_light*, pm_ea_heavy*, pm_essf_light* and pm_essf_heavy*
+   * - R3
+     - high
+     - VA2 had no load. A current-source load gives A of 170 to 220 with the VA2 pole at 40 to 85 MHz, below fu, and a diode load gives A of 1.6.
+     - RA2 (rppd or a triode hv PMOS) from VIN to VA2 sets A and the VA2 pole. It also makes VG follow VIN at low frequency, which helps the PSR.
+     - loop and psr testbenches, and the model rows ugf_light_model and ugf_heavy_model
+     - not built yet, held by ldo:spec:ugf_light_model*, ugf_heavy_model* and psr_10k*
+   * - R4
+     - high
+     - Equations (1) and (2) of the letter assume ideal sources at the drain of M4. With plain mirrors the .ac output impedance is 4 to 54 times off the equations, against a 30 % row. With Y biased from VMIR the Y sink sits at 0.2 to 0.5 V and has no room for a cascode.
+     - ro4 and ro5 are 1/gds at the operating point, and the full expression is printed beside the equation. The E-SSF has a cascoded X source and a cascoded Y sink, with VB high enough for the Y cascode. The plain SSF has a cascoded X sink. M4 has its n-well on its own source, so body effect does not enter equations (1) and (2). A row that still fails stays listed with three recorded attempts.
+     - essf and ssf testbenches (isolated buffer, .ac output impedance) at every corner, rows rout_essf and rout_ssf
+     - being built in this release, held by ldo:spec:rout_essf* and rout_ssf* until the testbenches report
+   * - R5
+     - medium
+     - One VMIR on the gates of both M2 and M5 has no valid window. At ff_hot light load M5 has 0.10 V across it (gm/gds of 4.3 instead of 36). At ss_cold full load VGS2 of 1.03 V puts VA1 at 0.17 V and Y at 0.19 V, and the Y sink loses 24 % of its current.
+     - VB1 and VB2 come from their own replica stacks, which carry the adaptive share. The tool rejects any sizing that fails the saturation check at any corner or load.
+     - a sizing test in which a design failing saturation at ss_cold is refused, and the operating points of the dc testbench
+     - not built yet, held by ldo:spec:vout* and load_regulation*
+   * - R6
+     - medium
+     - The sense path (VG, MPS, sense mirror, VA2, VG) is a positive loop whose gain at 5 mA is about 3 to 6.6 times that of the main path. A probe that breaks VG only at the gate of MP leaves MPS on the driving side and cannot see it.
+     - The main-loop probe breaks the E-SSF output ahead of both MP and MPS (VG_DRV and VG). The sense path is in the model and its mirror pole is placed.
+     - break point of the loop testbench, and a model test with the sense path switched on and off
+     - not built yet, held by ldo:spec:pm_light* and pm_heavy*
+   * - R7
+     - medium
+     - The worst undershoot corner is ss_hot (ΔVSG of 0.71 V), not ss_cold. For 45 mV, A must reach 16 there, which puts fu at 290 MHz at ss_hot and 430 MHz at ff_cold (90 pF), with internal poles at 1.5 to 3 GHz. By hand figures a linear loop at this current misses 60 mV.
+     - The sizing carries the lowest A (ss_hot) and the highest fu (ff_cold) together. The undershoot row is the first study of the regulator, with three recorded attempts (linear adaptive loop, current-sampling path, transient boost of VG). The row is never eased.
+     - load_step testbench at every corner, and the study report with its three attempts
+     - not built yet, held by ldo:spec:undershoot*
+   * - R8
+     - medium
+     - The current table could not hold the poles that R2 asks for. At 5 mA the E-SSF needs 330 to 370 µA and the FVF about 300 µA.
+     - The adaptive ratio is about 15. The light-load total is about 125 µA and the ground current at 5 mA about 1 mA, reported as iq.ignd_full_ua.
+     - iq testbench with 40 mismatch samples
+     - not built yet, held by ldo:spec:iq*
+   * - R9
+     - medium
+     - An M5 fault caught by "pm_heavy or undershoot" cannot be a single [[fault]]. A 4-fold shrink at 80 µA drives VGS5 to 1.27 V, above its gate bias, and the operating point collapses. A crash does not count as a catch.
+     - One [[fault]] per row. The shrink keeps the operating point valid and fails spec:pm_essf_heavy, an AC row. The patch is tried on a copy first.
+     - faults check of signoff run
+     - not built yet, held by omegapole:faults:essf_m5_shrunk, and by ldo:faults:essf_m5_shrunk once the fault exists
+   * - R10
+     - medium
+     - A 50 µs start-up at a 1 ns step, 45 runs at two loads, is 4.5 million time points. At about 2 ms a point for 150 hv instances that is about 73 minutes on two cores.
+     - Each transient testbench has a time-point budget (start-up at a 20 ns maximum step, load step refined only at its edges). Each testbench is timed once on an extracted netlist, and the M5 fault sits on an AC row.
+     - CI time printed by .ci/run on every landing, within 60 minutes on two cores
+     - not built yet, held with the transient testbenches by ldo:spec:startup* and undershoot*
+
+Notes without a fault:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 30 25
+
+   * - note
+     - covering test or run
+     - status
+   * - The signs of all three loops are negative by hand analysis.
+     - loop testbench, rows pm_*
+     - not built yet, held by ldo:spec:pm_light* and the other pm rows
+   * - The letter's figures (120 pF, 26 mV, 10 mA, 100 µA) give a T_R of 312 ps and an FOM of 3.12 ps.
+     - figure of merit for this design
+     - not built yet, held by omegapole:figure_of_merit
+   * - M1 and M1R have their n-wells on their own sources. With the wells on VIN, VSG1 would be 1.38 V and VSET negative.
+     - operating points of the dc testbench
+     - not built yet, held by ldo:spec:vout*
+   * - verify must feed back results from the netlist of signoff extract as well as from the schematic, because every row is judged after extraction.
+     - feedback pass of verify
+     - not built yet, held by omegapole:feedback_pass
+   * - PSR at 10 kHz and the area close with margin by estimate. Noise has no bound.
+     - psr testbench, and the stretch rows area and noise
+     - not built yet, psr held by ldo:spec:psr_10k*
+
+Second review
+-------------
+
+These four cases came from reading the plan and the specification. Nothing was simulated for them. The rule for each is placed in "Regulator design notes", section "Rules for parts not built yet".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 30 18 16
+
+   * - id
+     - severity
+     - failing case
+     - fix in the design
+     - covering test or run
+     - status
+   * - S1
+     - high
+     - M1R's adaptive current is drawn from the EA output. On a 0.1 to 5 mA step it rises 8-fold (about 3 to 24 µA) and discharges C1 (15 pF) at about 1.4 V/µs. VMIR, and VOUT with it, falls by up to about 70 mV before the outer loop (100 to 300 kHz crossover) corrects it. This comes on top of the 45 mV dynamic budget of the 60 mV row, and none of the three planned undershoot attempts acts on VMIR.
+     - The adaptive part of M1R's current is fed into VMIR from VIN through a PMOS mirror matched to the sense path, and the EA supplies only the constant part. The movement of VMIR is counted in the undershoot budget.
+     - load_step testbench (row undershoot), and the model's undershoot estimate with VMIR included
+     - not built yet, rule in the design notes, held by ldo:spec:undershoot*
+   * - S2
+     - high
+     - Phase margin is read only at the two load ends. With an adaptive ratio of 15 that is linear in load, the pole-to-crossover ratio is lowest in between. At 0.5 mA the internal poles rise 2.1 times and the crossover 3 times, so six poles at 7 times the crossover fall to about 5 times and the margin to about 28°, while pm_light and pm_heavy still pass.
+     - The loop testbench probes each loop at log-spaced loads from 0.1 to 5 mA. It prints the lowest margin of the lower half of the range as pm_*_light and that of the upper half as pm_*_heavy, each half including its end. The sizing applies the same two figures.
+     - loop testbench, rows pm_*
+     - not built yet, rule in the design notes, held by ldo:spec:pm_light*, pm_heavy*, pm_ea_light*, pm_ea_heavy*, pm_essf_light* and pm_essf_heavy*
+   * - S3
+     - high
+     - The start-up testbench reads VOUT only 40 µs after the ramp, so an overshoot during start-up goes unseen. VMIR runs towards its upper limit while FB is low, VOUT reaches 1.2 V only at VIN of about 2.2 V, and the outer loop needs 0.5 µs or more to pull VMIR back. The estimated peak is 1.5 V or more, and the sg13_lv devices of the second chip sit directly on VOUT.
+     - VMIR is limited during start-up by a soft start of the reference path or by a clamp, chosen with the EA design. The start-up testbench also prints the peak of VOUT at both load ends (startup.vout_peak_v), judged by our own row startup_peak at 1.32 V at most. That limit is the kit's 1.2 V for its thin-oxide devices ("SG13G2 Process Specification", section 1 "General Information") plus 10 %.
+     - start-up testbench, rows startup and startup_peak
+     - not built yet, rule in the design notes, held by ldo:spec:startup*, which also matches startup_peak
+   * - S4
+     - medium
+     - The loop probes break nets inside ldo (the E-SSF output ahead of MP and MPS, X at the gate of M6, the EA output ahead of C1), but ldo has only the ports VIN, VSS, VOUT, VREF and IBIAS. On the extracted netlist, where the rows are judged, each break is a closed net.
+     - ldo gets a pair of ports at each break (VG_DRV and VG, X_DRV and X, EA_DRV and VMIR). Each pair is joined by metal in the parent and by a 0 V source in every testbench other than the loop testbench. The model includes the parasitics of each pair. Because X is inside ldo_essf, that cell needs the X_DRV and X pair as well.
+     - loop testbench, rows pm_*
+     - not built yet, rule in the design notes, held by ldo:spec:pm_light* and the other pm rows

@@ -1,0 +1,110 @@
+Regulator design notes
+======================
+
+Design
+------
+
+The regulator is a cascode flipped-voltage follower (FVF) whose pass device MP is driven through two buffers, an NMOS source follower (M3) and an enhanced super source follower (E-SSF). CL (100 pF of cap_cmim) sits on VOUT, so the output pole is the dominant pole at every load. It moves from 133 kHz at 0.1 mA to 6.6 MHz at 5 mA, and every internal pole has to stay well above the crossover across that range. The signal path and the device names follow the letter "A 312 ps response-time LDO with enhanced super source follower in 28 nm CMOS", section "Circuit implementation". Every transistor is an sg13_hv device, because the block runs from VIN of 3.0 to 3.6 V and delivers 1.2 V at 0.1 to 5 mA.
+
+M1 takes VOUT on its source and M2 folds its current into VA2. M3 shifts VA2 down to VBUF while adding little load to VA2, and the E-SSF drives VG with a low output resistance. We leave the letter in four places, as set out in "omegapole architecture", section "Where we leave the letter":
+
+- The divider R1, R2 taps VOUT and the error amplifier (EA) holds VMIR. The EA closes a slow outer loop around the FVF loop and sets VOUT to VREF(1 + R1/R2) within its offset.
+- M1R is a diode below VMIR with the same adaptive share and current density as M1, and C1 sits on VMIR. VSET then follows the current at the diode's speed.
+- The gates of M2 (VB1) and M5 (VB2) are biased from their own replica stacks.
+- RA2 from VIN loads VA2. It sets the gain A from VOUT to VG and the VA2 pole, and makes VG follow VIN at low frequency, which helps the PSR.
+
+Cells
+-----
+
+============ ==============================================================
+cell         contents
+============ ==============================================================
+ldo          the whole block
+ldo_essf     the E-SSF that drives VG
+ldo_ssf      the plain SSF, drawn only for the buffer comparison
+ldo_pass     MP, MPS and the n-well guard ring around MP
+ldo_cap      the MIM array of CL
+============ ==============================================================
+
+The two buffer cells share their ports, except VB. The X and Y sources must look like ideal current sources, because the letter's equations (1) and (2) assume them. Both cells therefore use cascoded sources, with their cascode gates biased by local branches from PB and NB.
+
+============ ========= ====================================================
+port         direction function
+============ ========= ====================================================
+VIN          supply    3.0 to 3.6 V
+VSS          ground    0 V
+IN           input     gate of M4 (VBUF in ldo)
+OUT          output    source of M4, drain of M6 (drives VG in ldo)
+PB           bias      gate of the PMOS sources
+NB           bias      gate of the NMOS sinks
+VB           bias      gate of M5 (VB2 in ldo), ldo_essf only
+============ ========= ====================================================
+
+============ ============ =================================================
+device       kind         role in ldo_essf
+============ ============ =================================================
+M4           sg13_hv_pmos follower from IN to OUT, drain on Y, n-well on OUT
+M5           sg13_hv_nmos common gate from Y to X, gate on VB
+M6           sg13_hv_nmos shunt from OUT to VSS, gate on X
+X source     sg13_hv_pmos cascoded source from VIN into X
+Y sink       sg13_hv_nmos cascoded sink from Y to VSS
+top source   sg13_hv_pmos source from VIN into OUT
+============ ============ =================================================
+
+The plain SSF keeps M4, M6 and the top source, and M4's drain is X with a cascoded NMOS sink. M4 has its n-well on its own source, so body effect stays out of both equations. The output resistance is predicted as :math:`1/(g_{m4} g_{m6} r_{o4})` for the SSF and :math:`1/(g_{m4} g_{m6} r_{o4} g_{m5} r_{o5})` for the E-SSF, with ro4 and ro5 taken as 1/gds at the operating point. The full expression is printed beside them. The essf and ssf testbenches run each buffer on its own bias, loaded by an sg13_hv_pmos gate of MP's size, and compare the .ac output impedance with the prediction (rows rout_essf and rout_ssf).
+
+Ports of ldo
+------------
+
+============ ========= ====================================================
+port         direction function
+============ ========= ====================================================
+VIN          supply    3.0 to 3.6 V, 3.3 V typical
+VSS          ground    0 V
+VOUT         output    1.2 V, 0.1 to 5 mA
+VREF         input     0.6 V, high impedance
+IBIAS        input     5 µA into an NMOS diode
+VG_DRV       probe     E-SSF output, driving side of the main-loop break
+VG           probe     gates of MP and MPS
+X_DRV        probe     drain of M5 and the X source
+X            probe     gate of M6
+EA_DRV       probe     EA output
+VMIR         probe     C1, source of M1R and the VMIR feed
+============ ========= ====================================================
+
+The last six ports form the three probe-break pairs, which are joined everywhere except in the loop testbench.
+
+Loops
+-----
+
+Each loop is probed with Tian's method (a voltage and a current injection, two AC runs), because every break sits between a finite source impedance and a capacitive load.
+
+=========== ================================================ ==============
+loop        path                                             break
+=========== ================================================ ==============
+main (FVF)  VOUT, M1, VA1, M2, VA2, M3, VBUF, E-SSF, VG, MP  VG_DRV / VG
+E-SSF       VG, M4, Y, M5, X, M6, VG                         X_DRV / X
+outer (EA)  VOUT, divider, EA, VMIR, M1R, VSET, FVF, VOUT    EA_DRV / VMIR
+=========== ================================================ ==============
+
+The main-loop break lies ahead of both MP and MPS, so the sense path is part of the loop seen by the probe. Above the output pole the main loop gain is A(f)·gmP/(2π f CL). The internal poles (VA1, VA2, VBUF, Y, the X and VG pair and the sense mirror) add their phase at the crossover, so the sizing works on the summed phase from the nodal model and never on a pole-spacing rule.
+
+Adaptive bias
+-------------
+
+MPS is a 1:1000 copy of MP. Its current is mirrored into I1, I1R, the replica stacks, I2, M3 and the E-SSF, as in "A Fast-Transient On-Chip LDO Based on Self-Biasing in 12nm CMOS", section 2.3. The internal currents rise about 15 times from light to full load, so the internal poles follow gmP while the light-load current stays near 125 µA against the 150 µA row. At 5 mA the ground current is about 1 mA and is reported as iq.ignd_full_ua.
+
+The sense path runs from VG back to VG with a positive sign. The model carries it and places its mirror pole. The mismatch of the weak-inversion sense device must fit in the 25 µA left at light load.
+
+Rules for parts not built yet
+-----------------------------
+
+These rules come from the second reading of the plan in "Design review", section "Second review". None of the parts they govern exists yet.
+
+**VMIR feed.** The adaptive part of M1R's current must not be drawn from the EA. On a 0.1 to 5 mA step it rises from about 3 to 24 µA and would discharge C1 (about 15 pF) at about 1.4 V/µs, pulling VMIR and VOUT down by up to about 70 mV before the outer loop responds. The adaptive part is fed into VMIR from VIN by a PMOS mirror matched to the sense path, and the EA supplies only the constant part. The feed is a further branch of the sense path and lies on the VG side of the main-loop break. The model's undershoot estimate includes the movement of VMIR.
+
+**Phase margin over load.** With an adaptive ratio linear in load, the pole-to-crossover ratio is lowest between the load ends. At 0.5 mA the internal poles have risen 2.1 times and the crossover 3 times, so six poles placed at 7 times the crossover fall to about 5 times. By that estimate the margin drops to about 28 degrees while both end-point rows still pass. The loop testbench therefore probes each loop at the log-spaced loads of the model's sweep from 0.1 to 5 mA. The lowest margin among the loads up to the geometric middle of the range (about 0.71 mA, 0.1 mA included) is printed as pm_*_light, and the lowest among the loads from the middle up to 5 mA as pm_*_heavy. The sizing judges the same two figures.
+
+**Start-up peak.** While FB is low during start-up, VMIR runs towards its upper limit. VOUT reaches 1.2 V only when VIN is near 2.2 V, and the outer loop then needs 0.5 µs or more to pull VMIR back. We estimate that VOUT can overshoot to 1.5 V or more, and the sg13_lv devices of the second chip sit directly on VOUT. VMIR is limited during start-up by a soft start of the reference path or by a clamp, chosen with the EA design. The start-up testbench prints the peak of VOUT over the whole run at both load ends as startup.vout_peak_v. Our own configuration judges it with the row startup_peak, at most 1.32 V. This is the 1.2 V that the kit names for its thin-oxide logic devices ("SG13G2 Process Specification", section 1 "General Information") plus 10 %. It stays below the VGS of at most 1.65 V at 125 °C that the same document states for the thin-oxide NMOS and PMOS (sections 2.1 "NMOS" and 2.2 "PMOS"). The 20 ns maximum step of the start-up testbench is short enough for an overshoot that lasts 0.5 µs or more.
+
+**Probe-break pairs.** Every row is judged on the extracted netlist, where a break inside ldo would be a closed net. Each break therefore comes out of ldo as a pair of ports (VG_DRV and VG, X_DRV and X, EA_DRV and VMIR). The pair is joined by metal in the parent cell and by a 0 V source in every testbench other than the loop testbench. The model includes the parasitics of both ports of each pair. X lies inside ldo_essf, where it is an internal net today, so that cell must bring out the X_DRV and X pair as well before the loop testbench is written.
