@@ -94,3 +94,15 @@ def test_saturation_margin_skips_diodes_and_flags_reversed_devices():
                   "MF": {"vds": 0.3, "vdss": 0.1, "reversed": True}}
     margins = buffer.saturation(circuit, op)
     assert list(margins) == ["MF"] and margins["MF"] == -math.inf
+
+
+@pytest.mark.parametrize("order", [("MYS", "M5"), ("M5", "MYS")])
+def test_saturation_just_past_the_margin_is_refused_in_either_order(order):
+    margins = {"MYS": 0.120, "M5": 0.049}
+    margins = {name: margins[name] for name in order}
+    with pytest.raises(buffer.BufferError, match="M5 has VDS 49 mV"):
+        buffer.check_saturation(margins, "ldo_essf at ss_cold")
+
+
+def test_saturation_just_inside_the_margin_passes():
+    assert buffer.check_saturation({"MYS": 0.120, "M5": 0.051}, "ldo_essf at ss_cold") == ("M5", 0.051)

@@ -6,6 +6,7 @@ from omegapole.ldo.circuit import Circuit, CircuitError, Mos
 NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
 SATURATION_MARGIN = 0.05          # VDS above VDSsat, every device at every corner
 FINGER_MAX_UM = 5.0
+FINGER_MIN_UM = 2.0               # narrower fingers leave the tables' 5 um width behind
 WIDTH_GRID_UM = 0.05
 
 
@@ -52,7 +53,7 @@ class Choices:
     common_gate_gm_id: float = 12.0   # M5
     common_gate_l_um: float = 1.0
     shunt_gm_id: float = 4.0          # M6, also sets X
-    shunt_l_um: float = 2.0
+    shunt_l_um: float = 3.0
     cascode_gm_id: float = 12.0
     nmos_cascode_l_um: float = 1.0
     pmos_cascode_l_um: float = 1.0
@@ -65,13 +66,13 @@ class Choices:
 
 
 def _fingers(width_um):
-    count = max(1, math.ceil(width_um / FINGER_MAX_UM - 1e-9))
-    finger = max(WIDTH_GRID_UM * round(width_um / count / WIDTH_GRID_UM), 0.5)
+    count = unit_fingers(width_um)
+    finger = max(WIDTH_GRID_UM * round(width_um / count / WIDTH_GRID_UM), FINGER_MIN_UM)
     return count, round(finger * count, 4)
 
 
 def unit_fingers(width_um):
-    return max(1, math.ceil(width_um / FINGER_MAX_UM - 1e-9))
+    return max(1, min(math.ceil(width_um / FINGER_MAX_UM - 1e-9), math.floor(width_um / FINGER_MIN_UM + 1e-9)))
 
 
 def _width(current, id_per_um):
@@ -102,7 +103,7 @@ class Sizer:
         pmos = self._at_gmid(PMOS, c.mirror_gm_id, c.mirror_l_um, 0.9, 0.0)
         def rounded(width):
             fingers = unit_fingers(width)
-            return fingers * max(WIDTH_GRID_UM * round(width / fingers / WIDTH_GRID_UM), 0.5)
+            return fingers * max(WIDTH_GRID_UM * round(width / fingers / WIDTH_GRID_UM), FINGER_MIN_UM)
         return rounded(_width(self.unit, nmos["id_w"])), rounded(_width(self.unit, pmos["id_w"]))
 
     def _mirror(self, name, model, pins, units, unit_width):
@@ -113,18 +114,21 @@ class Sizer:
         point = self._at_gmid(model, gm_id, l_um, vds, vsb)
         return self._device(name, model, pins, _width(current, point["id_w"]), l_um)
 
-    def _diode_width(self, model, current, vgs, l_um):
-        kind = "nmos" if model == NMOS else "pmos"
-        per_um = self.tables[kind].at(1.0, l_um, vgs, vgs, 0.0)["id"]
-        return current / per_um
-
     def _bias_diode(self, name, model, pins, current, vgs):
-        """Diode that sits at vgs with the given current; longer L where the width would fall below 0.5 um."""
-        for l_um in (self.choices.bias_l_um, 2 * self.choices.bias_l_um):
-            width = self._diode_width(model, current, vgs, l_um)
-            if width >= 0.5:
-                return self._device(name, model, pins, width, l_um)
-        raise BufferError(f"{name}: no diode of L up to {2 * self.choices.bias_l_um} um reaches {vgs:.3f} V")
+        """Diode that sits at vgs with the given current: as wide as bias_l_um allows, else one finger
+        of FINGER_MIN_UM with the length found by bisection."""
+        table = self.tables["nmos" if model == NMOS else "pmos"]
+        width = current / table.at(1.0, self.choices.bias_l_um, vgs, vgs, 0.0)["id"]
+        if width >= FINGER_MIN_UM:
+            return self._device(name, model, pins, width, self.choices.bias_l_um)
+        drop = lambda l_um: table.vgs_for(current, FINGER_MIN_UM, l_um, vgs, 0.0) - vgs
+        short, long = self.choices.bias_l_um, float(table.lengths[-1])
+        if drop(long) < 0:
+            raise BufferError(f"{name}: a diode of L up to {long} um stays below {vgs:.3f} V at {current * 1e6:.1f} uA")
+        for _ in range(40):
+            middle = 0.5 * (short + long)
+            short, long = (middle, long) if drop(middle) < 0 else (short, middle)
+        return self._device(name, model, pins, FINGER_MIN_UM, round(long, 2), ng=1)
 
     def _start(self, voltages):
         """Design voltages as the solver's start, each against the rail it sits near so that it follows VIN."""
@@ -256,6 +260,15 @@ def saturation(circuit, op):
         else:
             margins[device.name] = point["vds"] - point["vdss"]
     return margins
+
+
+def check_saturation(margins, where):
+    """The device with the least margin; a sizing below SATURATION_MARGIN is refused."""
+    name, margin = least(margins)
+    if margin < SATURATION_MARGIN:
+        raise BufferError(f"{where}: {name} has VDS {margin * 1e3:.0f} mV above VDSsat, "
+                          f"below the {SATURATION_MARGIN * 1e3:.0f} mV the sizing needs")
+    return name, margin
 
 
 def predict(cell, circuit, op):

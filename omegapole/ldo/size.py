@@ -27,11 +27,10 @@ def check_corners(cell, devices, conditions, sizer, chip, table_root):
                                              chip.ibias, corner.vin, tables)
         except (CircuitError, gmid.GmidError) as error:
             raise SizingError(f"{cell} at {corner.name}: {error}") from None
-        corner_margins = buffer.saturation(circuit, op)
-        name, margin = buffer.least(corner_margins)
-        if margin < buffer.SATURATION_MARGIN:
-            raise SizingError(f"{cell} at {corner.name}: {name} has VDS {margin * 1e3:.0f} mV above VDSsat, "
-                              f"below the {buffer.SATURATION_MARGIN * 1e3:.0f} mV the sizing needs")
+        try:
+            name, margin = buffer.check_saturation(buffer.saturation(circuit, op), f"{cell} at {corner.name}")
+        except buffer.BufferError as error:
+            raise SizingError(str(error)) from None
         predictions[corner.name] = buffer.predict(cell, circuit, op)
         predictions[corner.name]["nodes_v"] = {node: round(op[node], 4) for node in circuit.nodes}
         margins[corner.name] = {"device": name, "margin_v": round(margin, 4)}
