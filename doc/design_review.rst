@@ -3,7 +3,7 @@ Design review
 
 The regulator plan has two sets of findings. The first set (R1 to R10 and the notes without a fault) is recorded in "Design review of the architecture" and is entered here in our own words. The second set (S1 to S4) came from reading the plan in "omegapole architecture" against its section "Specification". No finding in either set rests on a simulation of the regulator, and the figures in the failing cases are estimates.
 
-In this release only the gm/ID tables and the two buffer cells (ldo_essf and ldo_ssf) with their essf and ssf testbenches are being built. R4 is the one finding whose covering testbenches belong to this release. Every other finding concerns a part that is not built yet. For those the table names the test or testbench that will cover the finding when the part comes, and the pending row that keeps it open until then.
+This release holds the gm/ID tables and the two buffer cells (ldo_essf and ldo_ssf) with their essf and ssf testbenches. R4 is the one finding whose covering testbenches belong to this release. Every other finding concerns a part that is not built yet. For those the table names the test or testbench that will cover the finding when the part comes, and the pending row that keeps it open until then.
 
 First review
 ------------
@@ -40,14 +40,14 @@ First review
      - high
      - Equations (1) and (2) of the letter assume ideal sources at the drain of M4. With plain mirrors the .ac output impedance is 4 to 54 times off the equations, against a 30 % row. With Y biased from VMIR the Y sink sits at 0.2 to 0.5 V and has no room for a cascode.
      - ro4 and ro5 are 1/gds at the operating point, and the full expression is printed beside the equation. The E-SSF has a cascoded X source and a cascoded Y sink, with VB high enough for the Y cascode. The plain SSF has a cascoded X sink. M4 has its n-well on its own source, so body effect does not enter equations (1) and (2). A row that still fails stays listed with three recorded attempts.
-     - essf and ssf testbenches (isolated buffer, .ac output impedance) at every corner, rows rout_essf and rout_ssf
-     - being built in this release, held by ldo:spec:rout_essf* and rout_ssf* until the testbenches report
+     - essf and ssf testbenches (isolated buffer, .ac output impedance) at every corner, rows rout_essf and rout_ssf. In the signoff run on the extracted cells of 2026-12-24 (signoff 1.6c) the largest error was 13.9 % for equation (2) and 3.8 % for equation (1), both at ff_hot. tests/test_buffer_model.py compares the table operating point and the full expression with ngspice.
+     - met at every corner, rows dropped from the pending list
    * - R5
      - medium
      - One VMIR on the gates of both M2 and M5 has no valid window. At ff_hot light load M5 has 0.10 V across it (gm/gds of 4.3 instead of 36). At ss_cold full load VGS2 of 1.03 V puts VA1 at 0.17 V and Y at 0.19 V, and the Y sink loses 24 % of its current.
      - VB1 and VB2 come from their own replica stacks, which carry the adaptive share. The tool rejects any sizing that fails the saturation check at any corner or load.
      - a sizing test in which a design failing saturation at ss_cold is refused, and the operating points of the dc testbench
-     - not built yet, held by ldo:spec:vout* and load_regulation*
+     - the saturation check and its refusal test exist for the buffer sizing (tests/test_buffer.py, tests/test_buffer_model.py). The replica stacks are not built yet, held by ldo:spec:vout* and load_regulation*
    * - R6
      - medium
      - The sense path (VG, MPS, sense mirror, VA2, VG) is a positive loop whose gain at 5 mA is about 3 to 6.6 times that of the main path. A probe that breaks VG only at the gate of MP leaves MPS on the driving side and cannot see it.

@@ -53,6 +53,41 @@ top source   sg13_hv_pmos source from VIN into OUT
 
 The plain SSF keeps M4, M6 and the top source, and M4's drain is X with a cascoded NMOS sink. M4 has its n-well on its own source, so body effect stays out of both equations. The output resistance is predicted as :math:`1/(g_{m4} g_{m6} r_{o4})` for the SSF and :math:`1/(g_{m4} g_{m6} r_{o4} g_{m5} r_{o5})` for the E-SSF, with ro4 and ro5 taken as 1/gds at the operating point. The full expression is printed beside them. The essf and ssf testbenches run each buffer on its own bias, loaded by an sg13_hv_pmos gate of MP's size, and compare the .ac output impedance with the prediction (rows rout_essf and rout_ssf).
 
+Buffers as sized
+----------------
+
+``omegapole size`` sizes both buffers at tt from the gm/ID tables and checks every corner with a DC solution of the bench on the same tables. A sizing in which any device has less than 50 mV between VDS and VDSsat is refused. The bench holds the light-load bias of the budget (IBIAS of 5 µA into each reference diode, 40 µA in the E-SSF with its cascode-bias branches), VIN − IN = 1.5 V and VB = 1.65 V. Mirrors use 1 µm devices at gm/ID 10, the cascodes 1 µm at gm/ID 12, M4 0.4 µm at gm/ID 12 and M6 3 µm at gm/ID 4, which sets X near 1.1 V and leaves room for the Y cascode under M5.
+
+The output resistance below comes from the signoff run on the extracted cells of 2026-12-24 (signoff 1.6c, ``signoff run signoff/ldo.toml``). The predictions are those in sizing/ldo_essf.json and sizing/ldo_ssf.json.
+
+======== ============ ============ ========== ========= ============ ============ ========== =========
+corner   E-SSF eq (2) E-SSF full   E-SSF .ac  error     SSF eq (1)   SSF full     SSF .ac    error
+======== ============ ============ ========== ========= ============ ============ ========== =========
+tt       2.60 Ω       2.33 Ω       2.41 Ω     7.7 %     165.3 Ω      168.1 Ω      171.3 Ω    3.5 %
+ss_cold  2.12 Ω       1.94 Ω       2.01 Ω     5.5 %     164.6 Ω      167.2 Ω      170.1 Ω    3.2 %
+ss_hot   2.83 Ω       2.58 Ω       2.67 Ω     6.0 %     207.1 Ω      210.0 Ω      214.5 Ω    3.5 %
+ff_cold  2.96 Ω       2.63 Ω       2.71 Ω     8.9 %     147.1 Ω      149.8 Ω      152.5 Ω    3.6 %
+ff_hot   5.09 Ω       4.43 Ω       4.46 Ω     13.9 %    180.8 Ω      184.1 Ω      188.0 Ω    3.8 %
+======== ============ ============ ========== ========= ============ ============ ========== =========
+
+Equation (2) reads high because it leaves out the body effect of M5, whose source sits at Y (0.6 to 0.8 V). The full expression carries gmb and the real source impedances, and lands within 3.7 % of the extracted .ac at every corner. The E-SSF lowers the output resistance by gm5·ro5, which the tables put at 60 at tt.
+
+Device figures from the tables
+------------------------------
+
+The gm/ID tables give lower speed than the budget of "omegapole architecture", section "Budgets", because PSP's intrinsic Cgg leaves out the overlap capacitances, which the tables include. At gm/ID 12, VDS 1 V and tt 27 °C (``omegapole tables`` of 2026-12-24):
+
+============================ ================= =================
+quantity                     hv PMOS L=0.4 µm  hv NMOS L=0.45 µm
+============================ ================= =================
+ID/W                         0.72 µA/µm        3.07 µA/µm
+fT (gm/2πCgg)                1.0 GHz           3.3 GHz
+Cgg per µm of width          1.37 fF           1.77 fF
+gm/gds                       139               43
+============================ ================= =================
+
+The internal poles of the regulator and the undershoot study must be sized on these values, which leave less room than the budget's 1.4 GHz for the hv PMOS.
+
 Ports of ldo
 ------------
 

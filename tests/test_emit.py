@@ -20,6 +20,7 @@ def test_cell_netlist_lists_every_device_once_without_m():
     assert len(instances) == len(sizing["devices"])
     assert not any(" m=" in line for line in instances)
     assert "omegapole emit" in lines[0]
+    assert (ROOT / "netlist" / "ldo_essf.spice").read_text() == text
 
 
 def test_width_is_written_in_microns():

@@ -1,15 +1,11 @@
 import json
 from pathlib import Path
 
-from omegapole.emit.spice import _number
+from omegapole.emit.spice import mos_line
 
 TITLES = {"ldo_essf": ("essf", "E-SSF output resistance at the operating point"),
           "ldo_ssf": ("ssf", "Plain SSF output resistance at the operating point")}
 FREQUENCY_HZ = 100.0
-
-
-def _mos(name, pins, model, size):
-    return f"{name} {' '.join(pins)} {model} w={_number(size['w_um'])} l={_number(size['l_um'])} ng={size['ng']}"
 
 
 def rout_deck(sizing, source):
@@ -32,12 +28,12 @@ def rout_deck(sizing, source):
         "",
         "* BIAS REFERENCES",
         f"IREFN vin nb {bench['ibias_a']:.4g}",
-        _mos("XREFN", ("nb", "nb", "vss", "vss"), "sg13_hv_nmos", bench["reference_nmos"]),
+        mos_line("XREFN", ("nb", "nb", "vss", "vss"), "sg13_hv_nmos", bench["reference_nmos"]),
         f"IREFP pb vss {bench['ibias_a']:.4g}",
-        _mos("XREFP", ("pb", "pb", "vin", "vin"), "sg13_hv_pmos", bench["reference_pmos"]),
+        mos_line("XREFP", ("pb", "pb", "vin", "vin"), "sg13_hv_pmos", bench["reference_pmos"]),
         "",
         "* GATE OF MP AS THE LOAD",
-        _mos("XLOAD", ("vin", "out", "vin", "vin"), "sg13_hv_pmos", bench["gate_load"]),
+        mos_line("XLOAD", ("vin", "out", "vin", "vin"), "sg13_hv_pmos", bench["gate_load"]),
         "",
         "* DEVICE UNDER TEST",
         f"XDUT {' '.join(ports[p] for p in sizing['ports'])} {cell}",

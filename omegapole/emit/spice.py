@@ -7,14 +7,19 @@ def _number(value_um):
     return f"{text}u"
 
 
+def mos_line(name, pins, model, size):
+    return (f"{name} {' '.join(pins)} {model} "
+            f"w={_number(size['w_um'])} l={_number(size['l_um'])} ng={size['ng']}")
+
+
 def cell_netlist(sizing, source):
     cell = sizing["cell"]
     lines = [f"* {cell}: written by 'omegapole emit' from {source}; do not edit",
              f".subckt {cell} {' '.join(sizing['ports'])}"]
     for device in sizing["devices"]:
         pins = device["pins"]
-        lines.append(f"X{device['name']} {pins['d']} {pins['g']} {pins['s']} {pins['b']} {device['model']} "
-                     f"w={_number(device['w_um'])} l={_number(device['l_um'])} ng={device['ng']}")
+        lines.append(mos_line(f"X{device['name']}", (pins["d"], pins["g"], pins["s"], pins["b"]),
+                              device["model"], device))
     lines += [".ends", ""]
     return "\n".join(lines)
 

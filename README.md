@@ -13,7 +13,7 @@ make          # gm/ID tables, sizing, netlists and layouts
 make test     # pytest, including the layout generators
 ```
 
-The tools that the project needs come with the machine: Python 3.11 or newer with numpy, scipy and pytest, ngspice 45 with OSDI, KLayout, Magic and Netgen, the ihp-sg13g2 kit under $PDK_ROOT (default /opt/pdk), and `signoff`, the sign-off command. `.ci/run` installs the Python packages into build/venv and runs both commands, then `signoff run signoff/ldo.toml`.
+The tools that the project needs come with the machine: Python 3.11 or newer with numpy, scipy and pytest, ngspice 45 with OSDI, KLayout, Magic and Netgen, the ihp-sg13g2 kit under $PDK_ROOT (default /opt/pdk), and `signoff`, the sign-off command. `.ci/run` installs the Python packages into build/venv and runs both commands, then `signoff run signoff/ldo.toml`. Every Python package that the project imports (numpy, scipy and pytest) is served by PyPI, so no substitute is used.
 
 ## Sign-off
 
