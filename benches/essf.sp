@@ -17,7 +17,9 @@ XREFP pb pb vin vin sg13_hv_pmos w=11.25u l=1u ng=3
 XLOAD vin out vin vin sg13_hv_pmos w=250u l=0.4u ng=25
 
 * DEVICE UNDER TEST
-XDUT vin vss in out pb nb vb ldo_essf
+XDUT vin vss in out pb nb vb x_drv x ldo_essf
+* the E-SSF loop's probe break, closed outside the loop bench
+VJOIN x_drv x 0
 ITEST vss out dc 0 ac 1
 
 * v() in an AC measure is the real part, which at 100 Hz is the output resistance

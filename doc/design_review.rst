@@ -140,6 +140,6 @@ These four cases came from reading the plan and the specification. Nothing was s
    * - S4
      - medium
      - The loop probes break nets inside ldo (the E-SSF output ahead of MP and MPS, X at the gate of M6, the EA output ahead of C1), but ldo has only the ports VIN, VSS, VOUT, VREF and IBIAS. On the extracted netlist, where the rows are judged, each break is a closed net.
-     - ldo gets a pair of ports at each break (VG_DRV and VG, X_DRV and X, EA_DRV and VMIR). Each pair is joined by metal in the parent and by a 0 V source in every testbench other than the loop testbench. The model includes the parasitics of each pair. Because X is inside ldo_essf, that cell needs the X_DRV and X pair as well.
+     - ldo gets a pair of ports at each break (VG_DRV and VG, X_DRV and X, EA_DRV and VMIR). Each pair is joined by metal in the parent and by a 0 V source in every testbench other than the loop testbench. The model includes the parasitics of each pair. Because X is inside ldo_essf, that cell has the X_DRV and X pair as well.
      - loop testbench, rows pm_*
-     - not built yet, rule in the design notes, held by ldo:spec:pm_light* and the other pm rows
+     - ldo_essf carries its X pair in this release (lvs matches its 9 ports). The rest is not built yet, with the rule in the design notes, held by ldo:spec:pm_light* and the other pm rows

@@ -26,7 +26,7 @@ ldo_pass     MP, MPS and the n-well guard ring around MP
 ldo_cap      the MIM array of CL
 ============ ==============================================================
 
-The two buffer cells share their ports, except VB. The X and Y sources must look like ideal current sources, because the letter's equations (1) and (2) assume them. Both cells therefore use cascoded sources, with their cascode gates biased by local branches from PB and NB.
+The two buffer cells share their ports, except VB and the X pair. The X and Y sources must look like ideal current sources, because the letter's equations (1) and (2) assume them. Both cells therefore use cascoded sources, with their cascode gates biased by local branches from PB and NB.
 
 ============ ========= ====================================================
 port         direction function
@@ -38,6 +38,8 @@ OUT          output    source of M4, drain of M6 (drives VG in ldo)
 PB           bias      gate of the PMOS sources
 NB           bias      gate of the NMOS sinks
 VB           bias      gate of M5 (VB2 in ldo), ldo_essf only
+X_DRV        probe     drains of M5 and the X source, ldo_essf only
+X            probe     gate of M6, ldo_essf only
 ============ ========= ====================================================
 
 ============ ============ =================================================
@@ -142,4 +144,4 @@ These rules come from the second reading of the plan in "Design review", section
 
 **Start-up peak.** While FB is low during start-up, VMIR runs towards its upper limit. VOUT reaches 1.2 V only when VIN is near 2.2 V, and the outer loop then needs 0.5 µs or more to pull VMIR back. We estimate that VOUT can overshoot to 1.5 V or more, and the sg13_lv devices of the second chip sit directly on VOUT. VMIR is limited during start-up by a soft start of the reference path or by a clamp, chosen with the EA design. The start-up testbench prints the peak of VOUT over the whole run at both load ends as startup.vout_peak_v. Our own configuration judges it with the row startup_peak, at most 1.32 V. This is the 1.2 V that the kit names for its thin-oxide logic devices ("SG13G2 Process Specification", section 1 "General Information") plus 10 %. It stays below the VGS of at most 1.65 V at 125 °C that the same document states for the thin-oxide NMOS and PMOS (sections 2.1 "NMOS" and 2.2 "PMOS"). The 20 ns maximum step of the start-up testbench is short enough for an overshoot that lasts 0.5 µs or more.
 
-**Probe-break pairs.** Every row is judged on the extracted netlist, where a break inside ldo would be a closed net. Each break therefore comes out of ldo as a pair of ports (VG_DRV and VG, X_DRV and X, EA_DRV and VMIR). The pair is joined by metal in the parent cell and by a 0 V source in every testbench other than the loop testbench. The model includes the parasitics of both ports of each pair. X lies inside ldo_essf, where it is an internal net today, so that cell must bring out the X_DRV and X pair as well before the loop testbench is written.
+**Probe-break pairs.** Every row is judged on the extracted netlist, where a break inside ldo would be a closed net. Each break therefore comes out of ldo as a pair of ports (VG_DRV and VG, X_DRV and X, EA_DRV and VMIR). The pair is joined by metal in the parent cell and by a 0 V source in every testbench other than the loop testbench. The model includes the parasitics of both ports of each pair. X lies inside ldo_essf, so that cell brings out the X_DRV and X pair too, and its essf testbench joins them by a 0 V source.

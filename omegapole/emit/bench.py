@@ -12,7 +12,8 @@ def rout_deck(sizing, source):
     cell = sizing["cell"]
     bench = sizing["bench"]
     name, title = TITLES[cell]
-    ports = {"VIN": "vin", "VSS": "vss", "IN": "in", "OUT": "out", "PB": "pb", "NB": "nb", "VB": "vb"}
+    ports = {"VIN": "vin", "VSS": "vss", "IN": "in", "OUT": "out", "PB": "pb", "NB": "nb", "VB": "vb",
+             "X_DRV": "x_drv", "X": "x"}
     lines = [
         f"* {title}",
         f"* written by 'omegapole emit' from {source}; do not edit",
@@ -37,6 +38,8 @@ def rout_deck(sizing, source):
         "",
         "* DEVICE UNDER TEST",
         f"XDUT {' '.join(ports[p] for p in sizing['ports'])} {cell}",
+        *(["* the E-SSF loop's probe break, closed outside the loop bench", "VJOIN x_drv x 0"]
+          if "X_DRV" in sizing["ports"] else []),
         "ITEST vss out dc 0 ac 1",
         "",
         "* v() in an AC measure is the real part, which at 100 Hz is the output resistance",

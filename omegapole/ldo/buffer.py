@@ -1,3 +1,4 @@
+import dataclasses
 import math
 from dataclasses import dataclass
 
@@ -169,10 +170,10 @@ class Sizer:
         m4 = self._sized("M4", PMOS, ("Y", "IN", "OUT", "OUT"), i4, c.follower_gm_id, c.follower_l_um, 1.8, 0.0)
         m6 = self._sized("M6", NMOS, ("OUT", "X", "VSS", "VSS"), i6, c.shunt_gm_id, c.shunt_l_um, out_v, 0.0)
         x_v = self._vgs(m6, i6, out_v, 0.0)
-        m5 = self._sized("M5", NMOS, ("X", "VB", "Y", "VSS"), i5, c.common_gate_gm_id, c.common_gate_l_um, 0.35, 0.5)
+        m5 = self._sized("M5", NMOS, ("X_DRV", "VB", "Y", "VSS"), i5, c.common_gate_gm_id, c.common_gate_l_um, 0.35, 0.5)
         myc = self._sized("MYC", NMOS, ("Y", "NC", "YC", "VSS"), iy, c.cascode_gm_id, c.nmos_cascode_l_um, 0.35, 0.25)
         mys = self._mirror("MYS", NMOS, ("YC", "NB", "VSS", "VSS"), c.follower_units + c.common_gate_units, wn)
-        mxc = self._sized("MXC", PMOS, ("X", "PC", "XC", "VIN"), i5, c.cascode_gm_id, c.pmos_cascode_l_um, 1.5, 0.3)
+        mxc = self._sized("MXC", PMOS, ("X_DRV", "PC", "XC", "VIN"), i5, c.cascode_gm_id, c.pmos_cascode_l_um, 1.5, 0.3)
         mxs = self._mirror("MXS", PMOS, ("XC", "PB", "VIN", "VIN"), c.common_gate_units, wp)
         mt = self._mirror("MT", PMOS, ("OUT", "PB", "VIN", "VIN"), c.top_units, wp)
 
@@ -223,9 +224,16 @@ class Sizer:
 GATE_LOAD = {"w_um": 250.0, "l_um": 0.4, "ng": 25}     # MP's size
 
 
+# The E-SSF loop breaks at X: X_DRV (drains of M5 and the X source) and X (gate of M6) are
+# separate ports, which every bench but the loop bench joins.
+JOINED = {"X_DRV": "X"}
+
+
 def bench_circuit(devices, conditions, unit_widths, mirror_l_um, ibias, vin):
     """The isolated buffer as its bench drives it: ideal IBIAS references into unit diodes."""
     wn, wp = unit_widths
+    devices = [dataclasses.replace(device, **{pin: JOINED.get(getattr(device, pin), getattr(device, pin))
+                                               for pin in "dgsb"}) for device in devices]
     reference = [Mos("XREFN", NMOS, "NB", "NB", "VSS", "VSS", wn, mirror_l_um, unit_fingers(wn)),
                  Mos("XREFP", PMOS, "PB", "PB", "VIN", "VIN", wp, mirror_l_um, unit_fingers(wp))]
     fixed = {"VIN": vin, "VSS": 0.0, "IN": vin - conditions["drive_drop_v"]}

@@ -5,7 +5,7 @@ from omegapole import gmid
 from omegapole.ldo import buffer
 from omegapole.ldo.circuit import CircuitError
 
-PORTS = {"ldo_essf": ["VIN", "VSS", "IN", "OUT", "PB", "NB", "VB"],
+PORTS = {"ldo_essf": ["VIN", "VSS", "IN", "OUT", "PB", "NB", "VB", "X_DRV", "X"],
          "ldo_ssf": ["VIN", "VSS", "IN", "OUT", "PB", "NB"]}
 
 
