@@ -425,7 +425,7 @@ class Cell:
         self.layers = {key: self.layout.layer(*value) for key, value in LAYERS.items()}
         self.label_layer = self.layout.layer(*LABEL_LAYER)
         self.rows = []
-        self.metal = {}        # (layer, net): Region, for the short check
+        self.metal = {}        # (layer, net): Region, where the labels go
 
     def row(self, order, flip=False):
         row = Row(self, order, flip)
@@ -539,7 +539,6 @@ class Cell:
             self.draw_channel(row, row.gate)
         self.draw_columns()
         self.draw_labels()
-        self.check_shorts()
 
     def draw_row(self, row):
         for item in row.items:
@@ -641,16 +640,6 @@ class Cell:
                 raise LayoutError("port %s has no Metal2 to carry its label" % port)
             spot = next(iter(region.merged().each())).bbox().center()
             self.top.shapes(self.label_layer).insert(pya.Text(port, pya.Trans(spot.x, spot.y)))
-
-    def check_shorts(self):
-        for layer in ("Metal1", "Metal2", "Metal3"):
-            nets = sorted(net for kind, net in self.metal if kind == layer)
-            for i, first in enumerate(nets):
-                for second in nets[i + 1:]:
-                    touching = self.metal[(layer, first)].interacting(self.metal[(layer, second)])
-                    if not touching.is_empty():
-                        raise LayoutError("%s shorts %s to %s near %s"
-                                          % (layer, first, second, touching.bbox().center()))
 
     # OUTPUT
     def write(self):

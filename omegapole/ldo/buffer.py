@@ -87,6 +87,12 @@ class Sizer:
         self.chip, self.tables, self.choices = chip, tables, choices
         self.unit = chip.ibias
         self.vin = chip.vin_typ
+        self.unit_widths = self._unit_widths()
+
+        # gates of the reference diodes: NB above VSS, PB as VSG below VIN
+        wn, wp = self.unit_widths
+        self.nb_v = tables["nmos"].vgs_for(self.unit, wn, choices.mirror_l_um, 0.8, 0.0)
+        self.pb_vsg = tables["pmos"].vgs_for(self.unit, wp, choices.mirror_l_um, 0.9, 0.0)
 
     def _device(self, name, model, pins, width_um, l_um, ng=None):
         if ng is None:
@@ -98,14 +104,14 @@ class Sizer:
         kind = "nmos" if model == NMOS else "pmos"
         return self.tables[kind].at_gmid(gm_id, l_um, vds, vsb)
 
-    def units(self):
+    def _unit_widths(self):
         c = self.choices
         nmos = self._at_gmid(NMOS, c.mirror_gm_id, c.mirror_l_um, 0.8, 0.0)
         pmos = self._at_gmid(PMOS, c.mirror_gm_id, c.mirror_l_um, 0.9, 0.0)
-        def rounded(width):
-            fingers = unit_fingers(width)
-            return fingers * max(WIDTH_GRID_UM * round(width / fingers / WIDTH_GRID_UM), FINGER_MIN_UM)
-        return rounded(_width(self.unit, nmos["id_w"])), rounded(_width(self.unit, pmos["id_w"]))
+        return _fingers(_width(self.unit, nmos["id_w"]))[1], _fingers(_width(self.unit, pmos["id_w"]))[1]
+
+    def units(self):
+        return self.unit_widths
 
     def _mirror(self, name, model, pins, units, unit_width):
         fingers = unit_fingers(unit_width)
@@ -133,9 +139,7 @@ class Sizer:
 
     def _start(self, voltages):
         """Design voltages as the solver's start, each against the rail it sits near so that it follows VIN."""
-        nb = self.tables["nmos"].vgs_for(self.unit, self.units()[0], self.choices.mirror_l_um, 0.8, 0.0)
-        pb = self.tables["pmos"].vgs_for(self.unit, self.units()[1], self.choices.mirror_l_um, 0.9, 0.0)
-        voltages = dict(voltages, NB=nb, PB=self.vin - pb)
+        voltages = dict(voltages, NB=self.nb_v, PB=self.vin - self.pb_vsg)
         return {node: ["VSS", round(v, 4)] if v < self.vin / 2 else ["VIN", round(v - self.vin, 4)]
                 for node, v in voltages.items()}
 
@@ -146,14 +150,12 @@ class Sizer:
 
     def _nmos_cascode(self, bottom, cascode, current, top_node_v):
         """Gate voltage of an NMOS cascode that leaves the bottom device cascode_headroom above VDSsat."""
-        nb_v = self.tables["nmos"].vgs_for(self.unit, self.units()[0], self.choices.mirror_l_um, 0.8, 0.0)
-        vdsat = self.tables["nmos"].at(bottom.w_um, bottom.l_um, nb_v, 0.3, 0.0)["vdss"]
+        vdsat = self.tables["nmos"].at(bottom.w_um, bottom.l_um, self.nb_v, 0.3, 0.0)["vdss"]
         foot = vdsat + self.choices.cascode_headroom
         return foot, foot + self._vgs(cascode, current, top_node_v - foot, foot)
 
     def _pmos_cascode(self, bottom, cascode, current, top_node_v):
-        pb_vsg = self.tables["pmos"].vgs_for(self.unit, self.units()[1], self.choices.mirror_l_um, 0.9, 0.0)
-        vdsat = self.tables["pmos"].at(bottom.w_um, bottom.l_um, pb_vsg, 0.3, 0.0)["vdss"]
+        vdsat = self.tables["pmos"].at(bottom.w_um, bottom.l_um, self.pb_vsg, 0.3, 0.0)["vdss"]
         foot = vdsat + self.choices.cascode_headroom          # VSD of the bottom device
         head = self.vin - foot
         return head, head - self._vgs(cascode, current, head - top_node_v, foot)
