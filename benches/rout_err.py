@@ -35,12 +35,18 @@ def predicted(sizing_path, corner):
         raise PostError(f"prediction file {sizing_path} is not JSON: {error}") from None
     try:
         figures = report["predictions"][corner]
-        letter, full = float(figures["rout_eq_ohm"]), float(figures["rout_full_ohm"])
-    except (KeyError, TypeError, ValueError) as error:
+        values = [figures[name] for name in ("rout_eq_ohm", "rout_full_ohm")]
+    except (KeyError, TypeError) as error:
         raise PostError(f"prediction file {sizing_path} has no usable prediction for corner {corner!r} ({error})") from None
-    if not (letter > 0 and full > 0):
-        raise PostError(f"prediction file {sizing_path}: corner {corner!r} holds a non-positive resistance")
-    return letter, full
+    for name, value in zip(("rout_eq_ohm", "rout_full_ohm"), values):
+        # bool is an int to Python, and 1e999 reads as inf
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise PostError(f"prediction file {sizing_path}: {name} at corner {corner!r} is not a number ({value!r})")
+        if not (math.isfinite(value) and value > 0):
+            raise PostError(f"prediction file {sizing_path}: {name} at corner {corner!r} must be positive "
+                            f"and finite, not {value}")
+    letter, full = values
+    return float(letter), float(full)
 
 
 def error_pct(prediction, measurement):

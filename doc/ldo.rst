@@ -72,7 +72,7 @@ ff_cold  2.96 Ω       2.63 Ω       2.71 Ω     8.9 %     147.1 Ω      149.8 �
 ff_hot   5.09 Ω       4.43 Ω       4.46 Ω     13.9 %    180.8 Ω      184.1 Ω      188.0 Ω    3.8 %
 ======== ============ ============ ========== ========= ============ ============ ========== =========
 
-Equation (2) reads high because it leaves out the body effect of M5, whose source sits at Y (0.6 to 0.8 V). The full expression carries gmb and the real source impedances, and lands within 3.7 % of the extracted .ac at every corner. The E-SSF lowers the output resistance by gm5·ro5, which the tables put at 60 at tt.
+Equation (2) reads high because it leaves out two terms that pull in opposite directions. The body effect of M5, whose source sits at Y (0.68 to 0.80 V), raises the gain of M5 from gm5·ro5 to (gm5 + gmb5)·ro5 and lowers the output resistance by 17 to 19 %. On its own it would put equation (2) at 2.12 Ω at tt, 12 % below the .ac figure. The cascoded sources are not ideal, which raises the output resistance by 10 to 15 % again. At tt the Y sink has 18 MΩ and the X source 2.2 GΩ, which Y sees divided by (gm5 + gmb5)·ro5 (74) as 30 MΩ. The resistance at Y is then 1.21 MΩ instead of ro4 (1.36 MΩ). We tested this on the full expression by making one term ideal at a time. At tt an ideal Y sink lowers it from 2.33 to 2.18 Ω, an ideal X source to 2.24 Ω and both to 2.08 Ω, while gds6 and the gds of the top source change it by less than 0.01 %. Equation (2) with gm5 + gmb5, and with ro4 replaced by the resistance at Y, lands within 3.0 % of the full expression at every corner. The full expression lies within 3.7 % of the .ac figures. The E-SSF lowers the output resistance by gm5·ro5, which the tables put at 60 at tt.
 
 Device figures from the tables
 ------------------------------

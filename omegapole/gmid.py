@@ -334,9 +334,13 @@ def load(kind="nmos", process="tt", temp=27, root=DEFAULT_ROOT, kit=DEFAULT_KIT)
         raise GmidError(f"{path}: garbled gm/ID table (header is not a JSON object)")
 
     table = Table(header, arrays, path)
-    if (table.kit, table.kind, table.process, table.temp) != (kit.name, kind, process, temp):
-        raise GmidError(f"{path}: holds {table.kit} {table.kind} {table.process} {table.temp} C, "
-                        f"not {kit.name} {kind} {process} {temp} C")
+    # Kind and process are outside the header hash, so device and section must agree with them.
+    section = kit.mos[device.flavour].section(process)
+    held = (table.kit, table.kind, table.process, table.temp, header["device"], header["section"])
+    if held != (kit.name, kind, process, temp, device.name, section):
+        raise GmidError(f"{path}: holds {table.kit} {table.kind} {table.process} {table.temp} C "
+                        f"({header['device']} {header['section']}), not {kit.name} {kind} {process} {temp} C "
+                        f"({device.name} {section})")
     if header["model_hash"] != current:
         raise GmidError(f"{path}: stale, the {kit.name} model files changed since it was built "
                         f"(rebuild with python -m omegapole.gmid)")
@@ -360,11 +364,12 @@ class Table:
             self.vgs = np.array(axes["vgs"], dtype=float)
             self.model_hash = header["model_hash"]
             stored = header["hash"]
+            computed = _table_hash(header)
         except (KeyError, TypeError, ValueError) as error:
             raise GmidError(f"{self.path}: garbled header ({type(error).__name__}: {error})") from None
         if header.get("format") != FORMAT:
             raise GmidError(f"{self.path}: format {header.get('format')!r}, expected {FORMAT}")
-        if _table_hash(header) != stored:
+        if computed != stored:
             raise GmidError(f"{self.path}: header hash does not match its contents")
 
         shape = (len(self.lengths), len(self.vsb), len(self.vds), len(self.vgs))

@@ -28,6 +28,8 @@ _FAILURE = re.compile(
     re.IGNORECASE,
 )
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+# a name and a number, as print, .meas and the node tables write them
+_VALUE_LINE = re.compile(rf"^[^\s=]+(?:\s*=\s*|\s+){_NUMBER}(?:\s+at\s*=\s*{_NUMBER})?$")
 _DEVICE_VECTOR = re.compile(r"^(?:[iv]\()?@([^\[\]]+)\[([^\[\]]+)\]\)?$", re.IGNORECASE)
 _NODE_VECTOR = re.compile(r"^v\(([^()#]+)\)$", re.IGNORECASE)
 
@@ -80,6 +82,35 @@ def tail(text, lines=LOG_TAIL):
     return "\n".join(text.splitlines()[-lines:])
 
 
+def _words(text):
+    return " ".join(text.split())
+
+
+def echoes(deck):
+    """Log lines that only repeat the deck's own text: its title and its echo commands."""
+    lines = [line.strip() for line in deck.splitlines()]
+    titles = lines[:1] + [line[len(".title"):] for line in lines if line.lower().startswith(".title")]
+    found = {_words(f"Circuit: {title}") for title in titles}
+    for line in lines:
+        if line.lower().startswith("echo ") and "$" not in line:
+            found.add(_words(line[len("echo "):].replace('"', "")))
+    return found
+
+
+def failures(log, deck, folder=None):
+    """Lines of the log that hold a failure word in ngspice's own text."""
+    skip = echoes(deck)
+    found = []
+    for line in log.splitlines():
+        # The run folder is dropped before the search because a test folder can carry "error" in its name.
+        text = _words(line.replace(str(folder), "") if folder is not None else line)
+        if text in skip or _VALUE_LINE.match(text):
+            continue
+        if _FAILURE.search(text):
+            found.append(line)
+    return found
+
+
 def write_spiceinit(folder, kit, seed=SEED):
     # The run folder is also HOME for ngspice, so only this file is read.
     lines = [
@@ -121,10 +152,9 @@ def run(deck, kit, folder, outputs=(), timeout=TIMEOUT, seed=SEED):
 
     if process.returncode != 0:
         raise SpiceError(f"ngspice exited with {process.returncode} in {folder}\n{tail(text)}")
-    # The run folder is dropped before the search because a test folder can carry "error" in its name.
-    failures = [line for line in text.splitlines() if _FAILURE.search(line.replace(str(folder), ""))]
-    if failures:
-        raise SpiceError(f"ngspice reported '{failures[0].strip()}' in {folder}\n{tail(text)}")
+    reported = failures(text, deck, folder)
+    if reported:
+        raise SpiceError(f"ngspice reported '{reported[0].strip()}' in {folder}\n{tail(text)}")
 
     found = {}
     for name in outputs:

@@ -106,3 +106,32 @@ def test_saturation_just_past_the_margin_is_refused_in_either_order(order):
 
 def test_saturation_just_inside_the_margin_passes():
     assert buffer.check_saturation({"MYS": 0.120, "M5": 0.051}, "ldo_essf at ss_cold") == ("M5", 0.051)
+
+
+# PREDICTION
+
+def _ssf(gm6):
+    follower = Mos("M4", "sg13_hv_pmos", "X", "IN", "OUT", "OUT", 1, 0.4)
+    shunt = Mos("M6", "sg13_hv_nmos", "OUT", "X", "VSS", "VSS", 1, 3)
+    sink = Mos("MXS", "sg13_hv_nmos", "X", "NB", "VSS", "VSS", 1, 1)
+    top = Mos("MT", "sg13_hv_pmos", "OUT", "PB", "VIN", "VIN", 1, 1)
+    circuit = Circuit([follower, shunt, sink, top], {"VIN": 3.3, "VSS": 0.0, "IN": 1.8, "NB": 0.8, "PB": 2.5})
+    op = _op(circuit, {"M4": {"gm": 110e-6, "gds": 1 / 1.36e6}, "M6": {"gm": gm6, "gds": 1e-6},
+                       "MXS": {"gm": 20e-6, "gds": 1e-8}, "MT": {"gm": 40e-6, "gds": 1e-7}})
+    return circuit, op
+
+
+def test_prediction_reports_the_positive_resistance():
+    circuit, op = _ssf(43e-6)
+    figures = buffer.predict("ldo_ssf", circuit, op)
+    assert figures["rout_full_ohm"] == pytest.approx(float(circuit.impedance(op, "OUT")), rel=1e-12)
+    assert figures["rout_full_ohm"] == pytest.approx(figures["rout_eq_ohm"], rel=0.05)
+    assert figures["rout_eq_ohm"] == pytest.approx(1 / (110e-6 * 43e-6 * 1.36e6), rel=1e-12)
+
+
+def test_negated_gate_stamp_is_refused():
+    # M6's gate stamp with the wrong sign turns the shunt feedback positive
+    circuit, op = _ssf(-43e-6)
+    assert circuit.impedance(op, "OUT") < 0
+    with pytest.raises(buffer.BufferError, match="ldo_ssf: .* output resistance of -"):
+        buffer.predict("ldo_ssf", circuit, op)

@@ -91,3 +91,13 @@ def test_a_bias_that_starves_m5_is_refused(table_root):
     sizer = buffer.Sizer(uc1, size.corner_tables(uc1.corner("tt"), table_root))
     with pytest.raises(size.SizingError, match=r"ldo_essf at \w+: M5 has VDS"):
         size.check_corners("ldo_essf", devices, conditions, sizer, uc1, table_root)
+
+
+def test_prediction_on_the_bench_keeps_its_sign(table_root):
+    corner, sizing, circuit, op = _model("ldo_essf", "tt", table_root)
+    figures = buffer.predict("ldo_essf", circuit, op)
+    assert figures["rout_full_ohm"] == pytest.approx(sizing["predictions"]["tt"]["rout_full_ohm"], rel=1e-6)
+    op.devices["M6"] = dict(op.devices["M6"], gm=-op.devices["M6"]["gm"])
+    assert circuit.impedance(op, "OUT") < 0
+    with pytest.raises(buffer.BufferError, match="ldo_essf: .* output resistance of -"):
+        buffer.predict("ldo_essf", circuit, op)

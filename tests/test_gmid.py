@@ -230,6 +230,106 @@ def test_edited_header_fails(small_root, tmp_path):
         gmid.load("nmos", "tt", 27, tmp_path)
 
 
+def write_table(root, kind="nmos", process="tt", stored_as=None, change=None, **fields):
+    """A small self-consistent table written as gmid._write does, under the name of stored_as."""
+    kit = Kit(KIT)
+    device = kit.device(kind)
+    header = {"format": gmid.FORMAT, "kit": KIT, "kind": kind, "device": device.name, "process": process,
+              "section": kit.mos[device.flavour].section(process), "temp": 27, "width_um": 5.0, "ng": 1,
+              "axes": {"l_um": [0.45, 1.0], "vsb": [0.0], "vds": [0.1, 1.0], "vgs": [0.0, 0.5, 1.0, 1.5]},
+              "model_hash": kit.model_hash(device.flavour)}
+    header.update(fields)
+    header["hash"] = gmid._table_hash(header)
+    arrays = {name: np.full((2, 1, 2, 4), 1e-6) for name in gmid.QUANTITIES}
+    arrays["vth"] = np.full((2, 1, 2, 4), 0.5)
+    if change is not None:
+        change(arrays)
+    stored_kind, stored_process = stored_as or (kind, process)
+    path = root / gmid.table_name(KIT, stored_kind, stored_process, 27)
+    gmid._write(path, header, arrays)
+    return path
+
+
+def test_small_written_table_loads(tmp_path):
+    write_table(tmp_path)
+    table = gmid.load("nmos", "tt", 27, tmp_path)
+    assert table.at(5, 0.45, 0.5, 0.1, 0.0)["id"] == pytest.approx(5e-6, rel=1e-9)
+
+
+def test_ss_table_under_the_tt_name_is_refused(table_root, tmp_path):
+    shutil.copy(table_root / gmid.table_name(KIT, "nmos", "ss", 27), tmp_path / gmid.table_name(KIT, "nmos", "tt", 27))
+    with pytest.raises(gmid.GmidError, match="holds ihp-sg13g2 nmos ss 27 C"):
+        gmid.load("nmos", "tt", 27, tmp_path)
+
+
+@pytest.mark.parametrize("held, asked", [
+    ({"kind": "nmos", "process": "ss"}, ("nmos", "tt")),
+    ({"kind": "nmos", "process": "tt"}, ("nmos", "ss")),
+    ({"kind": "pmos", "process": "tt"}, ("nmos", "tt")),
+])
+def test_table_of_another_identity_is_refused(tmp_path, held, asked):
+    write_table(tmp_path, **held, stored_as=asked)
+    with pytest.raises(gmid.GmidError, match=f"holds ihp-sg13g2 {held['kind']} {held['process']} 27 C"):
+        gmid.load(*asked, 27, tmp_path)
+
+
+@pytest.mark.parametrize("held, inside", [({"process": "ss"}, "sg13_hv_nmos mos_ss"),
+                                          ({"kind": "pmos"}, "sg13_hv_pmos mos_tt")])
+def test_relabelled_table_is_refused(tmp_path, held, inside):
+    # kind and process are outside the hash, so the relabelled header still hashes correctly
+    path = write_table(tmp_path, **held, stored_as=("nmos", "tt"))
+
+    def relabel(contents):
+        header = json.loads(str(contents["header"]))
+        header.update(kind="nmos", process="tt")
+        header["hash"] = gmid._table_hash(header)
+        contents["header"] = np.array(json.dumps(header))
+
+    rewrite(path, relabel)
+    with pytest.raises(gmid.GmidError, match=rf"holds ihp-sg13g2 nmos tt 27 C \({inside}\)"):
+        gmid.load("nmos", "tt", 27, tmp_path)
+
+
+def test_wrong_format_is_refused(tmp_path):
+    write_table(tmp_path, format="omegapole-gmid-0")
+    with pytest.raises(gmid.GmidError, match="format 'omegapole-gmid-0', expected omegapole-gmid-1"):
+        gmid.load("nmos", "tt", 27, tmp_path)
+
+
+@pytest.mark.parametrize("name", ["id", "gm", "cgg", "vth"])
+@pytest.mark.parametrize("value", [np.nan, np.inf, -np.inf])
+def test_non_finite_value_is_refused(tmp_path, name, value):
+    write_table(tmp_path, change=lambda arrays: arrays[name].__setitem__((1, 0, 1, 2), value))
+    with pytest.raises(gmid.GmidError, match=f"{name} holds values that are not finite"):
+        gmid.load("nmos", "tt", 27, tmp_path)
+
+
+@pytest.mark.parametrize("value", [0.0, -1e-15])
+def test_id_that_is_not_positive_is_refused(tmp_path, value):
+    write_table(tmp_path, change=lambda arrays: arrays["id"].__setitem__((0, 0, 0, 0), value))
+    with pytest.raises(gmid.GmidError, match="id must be positive everywhere"):
+        gmid.load("nmos", "tt", 27, tmp_path)
+
+
+def test_id_just_above_zero_loads(tmp_path):
+    write_table(tmp_path, change=lambda arrays: arrays["id"].__setitem__((0, 0, 0, 0), 1e-30))
+    gmid.load("nmos", "tt", 27, tmp_path)
+
+
+@pytest.mark.parametrize("field", ["device", "section", "width_um"])
+def test_header_without_a_hashed_field_fails(tmp_path, field):
+    path = write_table(tmp_path)
+
+    def drop(contents):
+        header = json.loads(str(contents["header"]))
+        del header[field]
+        contents["header"] = np.array(json.dumps(header))
+
+    rewrite(path, drop)
+    with pytest.raises(gmid.GmidError, match="garbled header"):
+        gmid.load("nmos", "tt", 27, tmp_path)
+
+
 def test_stale_table_fails_and_is_rebuilt(tmp_path, monkeypatch):
     source = Kit(KIT).folder / "libs.tech" / "ngspice"
     pdk = tmp_path / "pdk"

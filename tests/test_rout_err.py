@@ -9,7 +9,7 @@ from conftest import ROOT
 SCRIPT = ROOT / "benches" / "rout_err.py"
 
 
-def _run(tmp_path, log_text, prediction, corner="ss_hot"):
+def _run(tmp_path, log_text, prediction, corner="ss_hot", unset=()):
     run = tmp_path / "run"
     run.mkdir()
     if log_text is not None:
@@ -18,6 +18,8 @@ def _run(tmp_path, log_text, prediction, corner="ss_hot"):
     if prediction is not None:
         (tmp_path / "sizing" / "ldo_essf.json").write_text(prediction)
     env = {"SIGNOFF_CORNER": corner, "SIGNOFF_DIR": str(run), "PATH": "/usr/bin:/bin"}
+    for name in unset:
+        del env[name]
     done = subprocess.run([sys.executable, str(SCRIPT), "ldo_essf"], cwd=tmp_path, env=env,
                           capture_output=True, text=True)
     figures = {}
@@ -78,3 +80,47 @@ def test_missing_log_fails(tmp_path):
 def test_absent_doubled_or_garbled_figure_fails(tmp_path, log_text):
     code, figures, _ = _run(tmp_path, log_text, _prediction(3.0))
     assert code != 0 and not figures
+
+
+@pytest.mark.parametrize("log_text", ["rout_ohm = 0\n", "rout_ohm = nan\n", "rout_ohm = inf\n", "rout_ohm = 1e999\n"])
+def test_zero_or_non_finite_measurement_fails(tmp_path, log_text):
+    code, figures, stderr = _run(tmp_path, log_text, _prediction(3.0))
+    assert code != 0 and not figures and "positive and finite" in stderr
+
+
+def test_tiny_positive_measurement_passes(tmp_path):
+    code, figures, _ = _run(tmp_path, "rout_ohm = 1e-9\n", _prediction(3.0))
+    assert code == 0 and figures["rout_eq_ohm"] == pytest.approx(3.0)
+
+
+def _raw_prediction(letter, full):
+    """JSON text as written, for literals such as 1e999 that json.dumps never writes."""
+    return f'{{"predictions": {{"ss_hot": {{"rout_eq_ohm": {letter}, "rout_full_ohm": {full}}}}}}}'
+
+
+@pytest.mark.parametrize("value", ["true", "false", '"3.0"', "null"])
+@pytest.mark.parametrize("place", ["equation", "full"])
+def test_prediction_that_is_not_a_number_fails(tmp_path, value, place):
+    prediction = _raw_prediction(value, 4.0) if place == "equation" else _raw_prediction(3.0, value)
+    code, figures, stderr = _run(tmp_path, LOG, prediction)
+    assert code != 0 and not figures and "not a number" in stderr
+
+
+@pytest.mark.parametrize("value", ["1e999", "-1e999", "Infinity", "NaN"])
+@pytest.mark.parametrize("place", ["equation", "full"])
+def test_non_finite_prediction_fails(tmp_path, value, place):
+    prediction = _raw_prediction(value, 4.0) if place == "equation" else _raw_prediction(3.0, value)
+    code, figures, stderr = _run(tmp_path, LOG, prediction)
+    assert code != 0 and not figures and "positive and finite" in stderr
+
+
+@pytest.mark.parametrize("full", [0, -2.0])
+def test_non_positive_full_expression_beside_a_valid_equation_fails(tmp_path, full):
+    code, figures, stderr = _run(tmp_path, LOG, _prediction(3.0, full=full))
+    assert code != 0 and not figures and "rout_full_ohm" in stderr
+
+
+@pytest.mark.parametrize("name", ["SIGNOFF_CORNER", "SIGNOFF_DIR"])
+def test_missing_signoff_variable_fails(tmp_path, name):
+    code, figures, stderr = _run(tmp_path, LOG, _prediction(3.0), unset=(name,))
+    assert code != 0 and not figures and name in stderr

@@ -81,6 +81,49 @@ def test_error_inside_control_fails(kit, tmp_path):
         spice.run(RESISTOR.format(body="wrdata out.txt v(nothing)"), kit, tmp_path)
 
 
+BIAS_CHECK = """* error amplifier bias check
+v1 a 0 pulse(0 1 1u 1u 1u 5u 10u)
+r1 a error 1k
+r2 error 0 1k
+.tran 0.1u 10u
+.meas tran unknown_v find v(error) at=5u
+{extra}
+.control
+run
+print v(error)[3]
+echo "error budget not found"
+set wr_vecnames
+wrdata out.txt v(error)
+.endc
+.end
+"""
+
+
+def test_failure_words_in_the_deck_own_text_pass(kit, tmp_path):
+    # title, node, measure and echo all carry failure words, and ngspice echoes each of them
+    result = spice.run(BIAS_CHECK.format(extra=""), kit, tmp_path, outputs=("out.txt",))
+    assert "Circuit: * error amplifier bias check" in result.log
+    assert "unknown_v" in result.log and "error budget not found" in result.log
+    assert spice.read_wrdata(result.outputs["out.txt"])["v(error)"].max() == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("extra, message", [
+    (".meas tran failed_edge when v(error)=5", "out of interval"),
+    ("r3 error 0 1k 5 6", "unknown parameter"),
+])
+def test_real_error_under_the_same_title_fails(kit, tmp_path, extra, message):
+    with pytest.raises(spice.SpiceError, match=message):
+        spice.run(BIAS_CHECK.format(extra=extra), kit, tmp_path)
+
+
+def test_only_the_deck_own_title_is_skipped():
+    deck = "* bias check\n.title error budget\n.control\necho $error\n.endc\n.end\n"
+    log = ("Circuit: error budget\nCircuit: * bias check\nCircuit: * another error deck\n"
+           "error\nrout_ohm = 4.0 at= 100\nError: rout_ohm = 4.0 is out of interval\n")
+    assert spice.failures(log, deck) == ["Circuit: * another error deck", "error",
+                                         "Error: rout_ohm = 4.0 is out of interval"]
+
+
 def test_missing_output_fails(kit, tmp_path):
     with pytest.raises(spice.SpiceError, match="wrote no out.txt"):
         spice.run(RESISTOR.format(body=""), kit, tmp_path, outputs=("out.txt",))

@@ -289,7 +289,11 @@ def predict(cell, circuit, op):
         letter = rout_essf(m4["gm"], m6["gm"], ro4, m5["gm"], 1.0 / m5["gds"])
     else:
         letter = rout_ssf(m4["gm"], m6["gm"], ro4)
-    full = float(abs(circuit.impedance(op, "OUT")))
+    # The signed DC value is kept so that a sign error in the small-signal model shows.
+    full = complex(circuit.impedance(op, "OUT")).real
+    if not (math.isfinite(full) and full > 0):
+        raise BufferError(f"{cell}: the small-signal model gives an output resistance of {full:.4g} ohm, "
+                          f"which must be positive")
     figures = {"rout_eq_ohm": letter, "rout_full_ohm": full,
                "gm4_s": m4["gm"], "ro4_ohm": ro4, "gm6_s": m6["gm"]}
     if cell == "ldo_essf":
