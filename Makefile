@@ -1,8 +1,16 @@
-PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 CHIP ?= chips/uc1.toml
 CELLS := ldo_essf ldo_ssf
 JOBS ?= $(shell nproc)
+
+# PYTHON ENVIRONMENT
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+ifeq ($(origin PYTHON),command line)
+SETUP :=
+else
+SETUP := $(VENV)/installed
+endif
 
 export PYTHONPATH := $(CURDIR)
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -14,14 +22,26 @@ GDS := $(CELLS:%=build/gds/%.gds)
 
 all: tables size netlist layout
 
+PACKAGES := import tomllib; project = tomllib.load(open("pyproject.toml", "rb"))["project"]; \
+	print(*project["dependencies"], *project["optional-dependencies"]["test"])
+SITE := import sysconfig; print(sysconfig.get_path("purelib"))
+
+# The packages are read from pyproject.toml and the project goes on the path through a .pth
+# file. An editable pip install would need the wheel package, which the project never imports.
+$(VENV)/installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q $$($(VENV)/bin/python -c '$(PACKAGES)')
+	echo $(CURDIR) > $$($(VENV)/bin/python -c '$(SITE)')/omegapole.pth
+	touch $@
+
 # gm/ID tables, rebuilt only when the kit's models or the grid change
-tables:
+tables: $(SETUP)
 	$(PYTHON) -m omegapole.cli tables --chip $(CHIP) --jobs $(JOBS)
 
 size: tables
 	$(PYTHON) -m omegapole.cli size --chip $(CHIP)
 
-netlist:
+netlist: $(SETUP)
 	$(PYTHON) -m omegapole.cli emit
 
 layout: $(GDS)
@@ -30,7 +50,7 @@ build/gds/%.gds: layout/%.py layout/analog.py sizing/%.json
 	@mkdir -p build/gds
 	klayout -zz -r layout/$*.py
 
-test: tables layout
+test: $(SETUP) tables layout
 	$(PYTHON) -m pytest -q
 
 signoff: layout

@@ -6,14 +6,16 @@ The first chip (chips/uc1.toml) is a regulator on IHP SG13G2: VIN 3.0 to 3.6 V, 
 
 ## Set-up
 
-On a fresh machine, from the repository root:
+On a fresh clone, from the repository root:
 
 ```
-make          # gm/ID tables, sizing, netlists and layouts
+make          # Python environment, gm/ID tables, sizing, netlists and layouts
 make test     # pytest, including the layout generators
 ```
 
-The tools that the project needs come with the machine: Python 3.11 or newer with numpy, scipy and pytest, ngspice 45 with OSDI, KLayout, Magic and Netgen, the ihp-sg13g2 kit under $PDK_ROOT (default /opt/pdk), and `signoff`, the sign-off command. `.ci/run` installs the Python packages into build/venv and runs both commands, then `signoff run signoff/ldo.toml`. Every Python package that the project imports (numpy, scipy and pytest) is served by PyPI, so no substitute is used.
+The first `make` creates the virtual environment build/venv with `python3 -m venv`, installs the packages listed in pyproject.toml into it and puts the repository on its path. The environment is made once and reused, and it is refreshed only when pyproject.toml changes. `make` then builds the gm/ID tables, sizes the cells and writes their netlists, benches and layouts. `make test` brings the tables and layouts up to date and runs pytest in the same environment. `make PYTHON=...` uses another interpreter and skips the environment, and `make JOBS=3` runs at most three ngspice processes at a time (the default is one per core).
+
+The rest comes with the machine: Python 3.11 or newer with venv, ngspice 45 with OSDI, KLayout, Magic and Netgen, the ihp-sg13g2 kit under $PDK_ROOT (default /opt/pdk), and `signoff`, the sign-off command. Every Python package that the project imports (numpy, scipy and pytest) is served by PyPI, so no substitute is used. `.ci/run` runs the two commands above, fails if the sizing reports, netlists or benches differ from the committed ones, and then runs `signoff run signoff/ldo.toml`.
 
 ## Sign-off
 
