@@ -1,0 +1,51 @@
+COLUMNS = ("vload_re", "vload_im", "iload_re", "iload_im")
+
+
+def sense_node(name):
+    return f"prb_{name.lower()}"
+
+
+def tian_elements(name, drive_node, load_node):
+    """Probe of one loop break after Tian et al., "Striving for small-signal stability".
+
+    VPRB carries the voltage injection (v(drive) - v(load)) and its branch current flows
+    from the driving side into the load side. IPRB injects into the load side. EPRB copies
+    the load-side voltage onto a node named from the probe, so the control lines can reach
+    it without knowing the circuit's node names.
+    """
+    upper = name.upper()
+    return [
+        f"VPRB_{upper} {drive_node} {load_node} dc 0 ac 0",
+        f"IPRB_{upper} 0 {load_node} dc 0 ac 0",
+        f"EPRB_{upper} {sense_node(name)} 0 {load_node} 0 1",
+    ]
+
+
+def tian_control(probes, loads, load_source, fstart=1, fstop=10e9, points=10):
+    """Control lines of the two AC runs per probe and load, each pair written to loop_{name}_{k}.txt.
+
+    Every pair starts with 'destroy all', so the voltage run is always plot ac1. Plots
+    made before these lines are lost.
+    """
+    sweep = f"ac dec {points} {fstart:g} {fstop:g}"
+    lines = ["set wr_singlescale", "set wr_vecnames"]
+    for index, load in enumerate(loads):
+        lines += ["", f"* LOAD {index}", f"alter {load_source.lower()} dc = {load:.9g}"]
+        for name in probes:
+            voltage, current = f"vprb_{name.lower()}", f"iprb_{name.lower()}"
+            lines += [
+                "destroy all",
+                f"alter @{voltage}[acmag] = 1",
+                sweep,
+                f"alter @{voltage}[acmag] = 0",
+                f"alter @{current}[acmag] = 1",
+                sweep,
+                f"alter @{current}[acmag] = 0",
+                f"let vload_re = real(ac1.v({sense_node(name)}))",
+                f"let vload_im = imag(ac1.v({sense_node(name)}))",
+                # The load takes the 1 A injection less what the probe returns to the driving side.
+                f"let iload_re = real(i({voltage})) + 1",
+                f"let iload_im = imag(i({voltage}))",
+                f"wrdata loop_{name}_{index}.txt {' '.join(COLUMNS)}",
+            ]
+    return lines
