@@ -17,13 +17,18 @@ def _size(args):
     chip = chips.load(args.chip)
     for path in size.size_buffers(chip, args.chip, args.root, args.out):
         print(f"wrote {path}")
+    print(f"wrote {size.size_block(chip, args.chip, args.root, args.out)}")
 
 
 def _emit(args):
     from omegapole.emit import bench, spice
     for path in sorted(Path(args.sizing).glob("*.json")):
         print(f"wrote {spice.write_cell(path, args.netlist)}")
-        print(f"wrote {bench.write_bench(path, args.benches)}")
+        if path.stem == "ldo":
+            for written in bench.write_ldo_benches(path, args.benches):
+                print(f"wrote {written}")
+        else:
+            print(f"wrote {bench.write_bench(path, args.benches)}")
 
 
 def main(argv=None):

@@ -58,7 +58,7 @@ class Grid:
     vgs_max: float = 3.3
     vgs_step: float = 0.025
     vds: tuple = VDS
-    vsb: tuple = (0.0, 0.5, 1.0)
+    vsb: tuple = (0.0, 0.5, 1.0, 1.5, 2.0, 2.5)
     lengths: dict = field(default_factory=lambda: dict(LENGTHS))  # kind -> um
     width: float = 5.0  # um, ng = 1
     timeout: float = spice.TIMEOUT

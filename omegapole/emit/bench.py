@@ -58,3 +58,100 @@ def write_bench(sizing_path, out_dir="benches"):
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(rout_deck(sizing, sizing_path.as_posix()))
     return out
+
+
+# REGULATOR BENCHES
+
+LDO_TITLES = {
+    "dc": "Regulator output voltage, load and line regulation",
+    "loop": "Regulator loop gains by Tian's probe over the load sweep",
+    "psr": "Regulator supply rejection at both load ends",
+    "iq": "Regulator quiescent and full-load ground current",
+    "noise": "Regulator output noise from 10 Hz to 100 kHz at both load ends",
+}
+PROBES = (("main", "vg_drv", "vg"), ("essf", "x_drv", "x"), ("ea", "ea_drv", "vmir"))
+DUT = "XDUT vin vss vout vref ibias vg_drv vg x_drv x ea_drv vmir ldo"
+
+
+def _nodesets(sizing):
+    # the rail offsets of sizing/ldo.json, with {vdd} for VIN so that they follow the corner
+    ports = set(sizing["ports"])
+    parts = []
+    for node, (rail, offset) in sizing["bench"]["nodesets"].items():
+        name = node.lower() if node in ports else f"xdut.{node.lower()}"
+        parts.append(f"v({name})={{vdd{offset:+g}}}" if rail == "VIN" else f"v({name})={offset:g}")
+    return ".nodeset " + " ".join(parts)
+
+
+def ldo_deck(sizing, source, name):
+    bench = sizing["bench"]
+    loads = bench["loads_a"]
+    light, heavy = loads[0], loads[-1]
+    lines = [
+        f"* {LDO_TITLES[name]}",
+        f"* written by 'omegapole emit' from {source}; do not edit",
+        "",
+        "* SUPPLY, REFERENCE AND LOAD",
+        "VIN vin 0 dc {vdd}" + (" ac 1" if name in ("psr", "noise") else ""),
+        "VSS vss 0 0",
+        f"VREF vref 0 {bench['vref_v']:g}",
+        f"IBIAS vin ibias {bench['ibias_a']:g}",
+        f"ILOAD vout 0 {light:g}",
+        "",
+        "* DEVICE UNDER TEST",
+        DUT,
+    ]
+    if name == "loop":
+        from omegapole.emit import probe
+        lines += ["* the three probe breaks, each a voltage and a current injection"]
+        for loop, drive, load in PROBES:
+            lines += probe.tian_elements(loop, drive, load)
+    else:
+        lines += ["* the three probe breaks, closed outside the loop bench",
+                  "VJMAIN vg vg_drv 0", "VJESSF x x_drv 0", "VJEA vmir ea_drv 0"]
+    lines += [
+        "",
+        "* Newton from the nodesets, then source stepping; gmin stepping fails on this block",
+        ".options rshunt=1e12 gminsteps=0",
+        _nodesets(sizing),
+        "",
+        ".control",
+    ]
+    if name == "dc":
+        dc_loads = (1e-4, 1e-3, 2e-3, 5e-3)
+        for index, load in enumerate(dc_loads, 1):
+            lines += [f"alter iload dc = {load:g}", "op", "let vout_v = v(vout)", "print vout_v"]
+        lines += [f"let load_reg_mv = abs(op1.v(vout) - op{len(dc_loads)}.v(vout)) * 1000", "print load_reg_mv",
+                  f"alter iload dc = {light:g}",
+                  "alter vin dc = 3.0", "op", "alter vin dc = 3.6", "op",
+                  f"let line_reg_mv = abs(op{len(dc_loads) + 2}.v(vout) - op{len(dc_loads) + 1}.v(vout)) * 1000",
+                  "print line_reg_mv"]
+    elif name == "iq":
+        lines += [f"alter iload dc = {light:g}", "op", f"let iq_ua = -i(vin) * 1e6 - {light * 1e6:g}", "print iq_ua",
+                  f"alter iload dc = {heavy:g}", "op", f"let ignd_full_ua = -i(vin) * 1e6 - {heavy * 1e6:g}",
+                  "print ignd_full_ua"]
+    elif name == "psr":
+        for load in (light, heavy):
+            lines += [f"alter iload dc = {load:g}", "ac dec 20 10 1e9", "let psr_db = db(v(vout))",
+                      "meas ac psr_10k_db find psr_db at=1e4", "meas ac psr_worst_db max psr_db from=10 to=1e9"]
+    elif name == "noise":
+        # each noise run adds a spectrum plot and then a plot of the integrated totals
+        for index, load in enumerate((light, heavy)):
+            lines += [f"alter iload dc = {load:g}", "noise v(vout) vin dec 20 10 1e5 1",
+                      f"let vn_uvrms = noise{2 * index + 2}.onoise_total * 1e6", "print vn_uvrms"]
+    elif name == "loop":
+        from omegapole.emit import probe
+        lines += probe.tian_control([loop for loop, _, _ in PROBES], loads, "ILOAD")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def write_ldo_benches(sizing_path, out_dir="benches"):
+    sizing_path = Path(sizing_path)
+    sizing = json.loads(sizing_path.read_text())
+    written = []
+    for name in LDO_TITLES:
+        out = Path(out_dir) / f"{name}.sp"
+        out.write_text(ldo_deck(sizing, sizing_path.as_posix(), name))
+        written.append(out)
+    return written

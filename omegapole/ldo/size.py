@@ -66,3 +66,178 @@ def size_buffers(chip, chip_path, table_root="build/gmid", out_dir="sizing"):
         path.write_text(json.dumps(report, indent=1) + "\n")
         written.append(path)
     return written
+
+
+# REGULATOR
+
+OP_PARAMS = ("ids", "vds", "vdss", "vgs", "gm", "gds")
+# Newton from the nodesets, then source stepping: gmin stepping fails on this block at every corner
+# and leaves the rppd model's vmax warnings behind, so it is skipped. rshunt keeps the high-impedance
+# nodes (VA2 at DC, the filtered bias rails) from floating while the sources ramp.
+OPTIONS = ".options rshunt=1e12 gminsteps=0"
+# Starting voltages of the DC solution, against the rail they sit near, so that they follow VIN.
+NODESETS = {"VOUT": ("VSS", 1.2), "VMIR": ("VSS", 1.2), "EA_DRV": ("VSS", 1.2), "FB": ("VSS", 0.6),
+            "VG": ("VIN", -0.8), "VG_DRV": ("VIN", -0.8), "VA2": ("VIN", -0.5), "VBUF": ("VIN", -1.4),
+            "VLS": ("VIN", -1.2), "VSET": ("VSS", 0.6), "VA1": ("VSS", 0.65)}
+
+
+def block_report(chip, chip_path, block_obj):
+    from omegapole.ldo import block as blocks
+    cells = block_obj.cells()
+    return {
+        "generator": f"omegapole size {chip_path} (omegapole.ldo.size); do not edit",
+        "cell": "ldo",
+        "chip": chip.name,
+        "ports": blocks.PORTS["ldo"],
+        "cells": [cell.to_json() for cell in cells],
+        "bench": {"loads_a": list(blocks.LOADS_A), "vref_v": chip.vref, "ibias_a": chip.ibias,
+                  "cl_f": chip.cl, "nodesets": NODESETS},
+    }
+
+
+def mos_paths(report):
+    """Every kit MOS of the block as (name in the report, ngspice instance path of its PSP model)."""
+    cells = {cell["name"]: cell for cell in report["cells"]}
+    found = []
+
+    def walk(cell, prefix):
+        for device in cells[cell]["devices"]:
+            if "cell" in device:
+                walk(device["cell"], prefix + [device["name"].lower()])
+            elif device["model"].startswith("sg13_hv"):
+                path = ".".join(prefix + ["x" + device["name"].lower()])
+                found.append(("/".join(prefix[1:] + [device["name"]]), f"n.{path}.n{device['model']}",
+                              device["pins"]["d"] == device["pins"]["g"]))
+
+    walk("ldo", ["xdut"])
+    return found
+
+
+def nodeset_line(report, vin, instance="xdut"):
+    """Node names of the bench for the nodesets: a port as it is, an inner node through the instance."""
+    ports = set(report["ports"])
+    return " ".join(f"v({node.lower() if node in ports else instance + '.' + node.lower()})="
+                    f"{(vin if rail == 'VIN' else 0.0) + offset:g}"
+                    for node, (rail, offset) in report["bench"]["nodesets"].items())
+
+
+def op_deck(report, netlist, kit, corner, load_a):
+    bench = report["bench"]
+    vin = corner.vin
+    sets = nodeset_line(report, vin)
+    vectors = [f"@{path}[{param}]" for _, path, _ in mos_paths(report) for param in OP_PARAMS]
+    return "\n".join([
+        f"* ldo operating point at {corner.name}, {load_a * 1e3:g} mA",
+        *kit.lib_lines(corner.process, corner.res),
+        netlist,
+        f"VIN vin 0 {vin}",
+        "VSS vss 0 0",
+        f"VREF vref 0 {bench['vref_v']}",
+        f"IBIAS vin ibias {bench['ibias_a']:g}",
+        f"ILOAD vout 0 {load_a:g}",
+        "VJMAIN vg vg_drv 0",
+        "VJESSF x x_drv 0",
+        "VJEA vmir ea_drv 0",
+        "XDUT vin vss vout vref ibias vg_drv vg x_drv x ea_drv vmir ldo",
+        OPTIONS,
+        f".nodeset {sets}",
+        f".temp {corner.temp:g}",
+        ".control",
+        "save all " + " ".join(vectors),
+        "op",
+        "set filetype=ascii",
+        "write op.raw",
+        ".endc",
+        ".end",
+    ])
+
+
+def _read_op(result):
+    from omegapole import spice
+    return spice.read_raw(result.outputs["op.raw"])
+
+
+def block_operating_points(report, netlist, chip, folder, jobs=None):
+    """ngspice operating points of the block at every corner and load of the sweep."""
+    from omegapole import spice
+    from omegapole.kit import Kit
+    kit = Kit(chip.kit)
+    jobs_list, keys = [], []
+    for corner in chip.corners:
+        for index, load in enumerate(report["bench"]["loads_a"]):
+            deck = op_deck(report, netlist, kit, corner, load)
+            jobs_list.append(spice.Job(deck, Path(folder) / f"{corner.name}_{index}", kit, outputs=("op.raw",)))
+            keys.append((corner.name, index, load))
+    results = spice.run_many(jobs_list, workers=jobs, reader=_read_op)
+    paths = mos_paths(report)
+    points = {}
+    for (corner, index, load), result in zip(keys, results):
+        raw = result.data
+        nodes = {}
+        for name, values in raw.items():
+            if not name.startswith("v(") or "@" in name or "#" in name:
+                continue
+            node = name[2:-1]
+            if node.startswith("xdut."):
+                node = node[len("xdut."):]
+            elif "." in node:
+                continue
+            nodes[node.upper()] = float(values[0])
+        devices = {}
+        for name, path, diode in paths:
+            values = {}
+            for param in OP_PARAMS:
+                keys_raw = [f"@{path}[{param}]", f"i(@{path}[{param}])", f"v(@{path}[{param}])"]
+                hit = next((key for key in keys_raw if key in raw), None)
+                if hit is None:
+                    raise SizingError(f"ldo at {corner}, {load * 1e3:g} mA: {param} of {name} missing from the output")
+                values[param] = float(raw[hit][0])
+            values["diode"] = diode
+            devices[name] = values
+        supply = -float(raw["i(vin)"][0]) if "i(vin)" in raw else None
+        points.setdefault(corner, []).append({"load_a": load, "nodes": nodes, "devices": devices,
+                                              "supply_a": supply})
+    return points
+
+
+def block_saturation(points):
+    """The least VDS - VDSsat of every corner, with the device and load; a sizing under the margin is refused."""
+    worst = {}
+    for corner, loads in points.items():
+        for point in loads:
+            for name, values in point["devices"].items():
+                if values["diode"]:
+                    continue
+                margin = abs(values["vds"]) - abs(values["vdss"])
+                if margin < buffer.SATURATION_MARGIN:
+                    raise SizingError(f"ldo at {corner}, {point['load_a'] * 1e3:.3g} mA: {name} has VDS "
+                                      f"{margin * 1e3:.0f} mV above VDSsat, below the "
+                                      f"{buffer.SATURATION_MARGIN * 1e3:.0f} mV the sizing needs")
+                if corner not in worst or margin < worst[corner]["margin_v"]:
+                    worst[corner] = {"device": name, "load_a": point["load_a"], "margin_v": round(margin, 4)}
+    return worst
+
+
+def size_block(chip, chip_path, table_root="build/gmid", out_dir="sizing", work="build/size", log=print):
+    from omegapole.emit import spice as emit_spice
+    from omegapole.ldo import block as blocks
+    typical = chip.corner("tt")
+    sizer = buffer.Sizer(chip, corner_tables(typical, table_root))
+    design = blocks.Block(chip, sizer.units(), sizer.choices.mirror_l_um)
+    report = block_report(chip, chip_path, design)
+    netlist = emit_spice.cell_netlist(report, "sizing")
+    log(f"ldo: operating points at {len(chip.corners)} corners and {len(report['bench']['loads_a'])} loads")
+    points = block_operating_points(report, netlist, chip, Path(work) / "ldo")
+    report["saturation"] = block_saturation(points)
+    report["operating_points"] = {corner: [{"load_a": point["load_a"],
+                                            "supply_a": point["supply_a"],
+                                            "nodes_v": {node: round(value, 5) for node, value in sorted(point["nodes"].items())}}
+                                           for point in loads] for corner, loads in points.items()}
+    from omegapole.ldo import model
+    report["predictions"] = {}
+    for corner in chip.corners:
+        log(f"ldo: loop model at {corner.name}")
+        report["predictions"][corner.name] = model.predict(report, corner, corner_tables(corner, table_root))
+    path = Path(out_dir) / "ldo.json"
+    path.write_text(json.dumps(report, indent=1) + "\n")
+    return path
