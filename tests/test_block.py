@@ -101,3 +101,11 @@ def test_ldo_benches_feed_the_block_and_join_the_breaks_outside_the_loop_bench(r
     if name == "loop":
         assert "VPRB_MAIN vg_drv vg dc 0 ac 0" in text
         assert text.count("wrdata loop_") == 3 * len(block.LOADS_A)
+
+
+def test_without_the_level_shift_the_block_is_refused_at_ff_hot_light_load(chip, tmp_path):
+    # T3 of the plan's second review: VIN - VA2 = VSG(MP) + VSG(M4) - VGS(M3) leaves MP2 no room at ff_hot, 0.1 mA
+    import dataclasses
+    choices = dataclasses.replace(block.Choices(), level_shift=False)
+    with pytest.raises(SizingError, match=r"ldo at ff_hot, 0.1 mA: MP2 has VDS -?\d+ mV above VDSsat"):
+        size.size_block(chip, "chips/uc1.toml", work=tmp_path, log=lambda text: None, choices=choices, write=False)

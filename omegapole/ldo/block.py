@@ -111,7 +111,8 @@ class Choices:
     ra2_coupling_pf: float = 16.0     # CA2
     vb1_foot_fingers: int = 8         # MBS1, 5 um fingers, L = 1 um
     m3_fingers: int = 4               # M3, 5 um fingers, L = 0.45 um
-    shift_ohm: float = 40e3           # RLS, the level shift between VBUF and the E-SSF input
+    level_shift: bool = True          # RLS and its current between VBUF and the E-SSF input
+    shift_ohm: float = 40e3           # RLS
     shift_bypass_pf: float = 1.0      # CLS
     vb2_foot_fingers: int = 20        # MBS2, 5 um fingers, L = 1 um
     x_comp_pf: float = 1.2            # CX on the gate of M6
@@ -222,12 +223,13 @@ class Block:
             # BUFFER M3 AND LEVEL SHIFT
             f("M3", NMOS, ("VIN", "VA2", "VBUF", "VSS"), c.m3_fingers, 0.45),
             u("MN3", NMOS, ("VBUF", "NBF", "VSS", "VSS"), c.follower_units),
-            u("MNLS", NMOS, ("VBUF", "IBIAS", "VSS", "VSS"), 1),
-            u("MPLS", PMOS, ("VLS", "PB0", "VIN", "VIN"), 1),
-            Res("RLS", "VLS", "VBUF", c.shift_ohm),
-            *caps("CLS", "VLS", "VBUF", c.shift_bypass_pf),
+            *([u("MNLS", NMOS, ("VBUF", "IBIAS", "VSS", "VSS"), 1),
+               u("MPLS", PMOS, ("VLS", "PB0", "VIN", "VIN"), 1),
+               Res("RLS", "VLS", "VBUF", c.shift_ohm),
+               *caps("CLS", "VLS", "VBUF", c.shift_bypass_pf)] if c.level_shift else []),
             # E-SSF
-            Inst("XESSF", "ldo_essf_adaptive", ["VIN", "VSS", "VLS", "VG_DRV", "PBIAS", "NBIAS", "VB2", "X_DRV", "X"]),
+            Inst("XESSF", "ldo_essf_adaptive", ["VIN", "VSS", "VLS" if c.level_shift else "VBUF", "VG_DRV",
+                                                "PBIAS", "NBIAS", "VB2", "X_DRV", "X"]),
             *caps("CX", "X", "VSS", c.x_comp_pf),
             u("MPVB2", PMOS, ("VB2", "PBIAS", "VIN", "VIN"), 1),
             f("M5R", NMOS, ("VB2", "VB2", "YR", "VSS"), max(1, c.essf_m5_fingers // 2), 0.45),

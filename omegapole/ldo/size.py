@@ -170,6 +170,8 @@ def block_operating_points(report, netlist, chip, folder, jobs=None):
             keys.append((corner.name, index, load))
     results = spice.run_many(jobs_list, workers=jobs, reader=_read_op)
     paths = mos_paths(report)
+    instances = {device["name"].upper() for cell in report["cells"] if cell["name"] == "ldo"
+                 for device in cell["devices"] if "cell" in device}
     points = {}
     for (corner, index, load), result in zip(keys, results):
         raw = result.data
@@ -177,12 +179,15 @@ def block_operating_points(report, netlist, chip, folder, jobs=None):
         for name, values in raw.items():
             if not name.startswith("v(") or "@" in name or "#" in name:
                 continue
-            node = name[2:-1]
-            if node.startswith("xdut."):
-                node = node[len("xdut."):]
+            node = name[2:-1].upper()
+            if node.startswith("XDUT."):
+                node = node[len("XDUT."):]
             elif "." in node:
                 continue
-            nodes[node.upper()] = float(values[0])
+            # nets of ldo and of our own subcircuits, not the inner nodes of kit devices
+            if "." in node and node.split(".")[0] not in instances or node.count(".") > 1:
+                continue
+            nodes[node] = float(values[0])
         devices = {}
         for name, path, diode in paths:
             values = {}
@@ -218,17 +223,21 @@ def block_saturation(points):
     return worst
 
 
-def size_block(chip, chip_path, table_root="build/gmid", out_dir="sizing", work="build/size", log=print):
+def size_block(chip, chip_path, table_root="build/gmid", out_dir="sizing", work="build/size", log=print,
+               choices=None, write=True):
     from omegapole.emit import spice as emit_spice
     from omegapole.ldo import block as blocks
+    choices = choices or blocks.Choices()
     typical = chip.corner("tt")
     sizer = buffer.Sizer(chip, corner_tables(typical, table_root))
-    design = blocks.Block(chip, sizer.units(), sizer.choices.mirror_l_um)
+    design = blocks.Block(chip, sizer.units(), sizer.choices.mirror_l_um, choices)
     report = block_report(chip, chip_path, design)
     netlist = emit_spice.cell_netlist(report, "sizing")
     log(f"ldo: operating points at {len(chip.corners)} corners and {len(report['bench']['loads_a'])} loads")
     points = block_operating_points(report, netlist, chip, Path(work) / "ldo")
     report["saturation"] = block_saturation(points)
+    if not write:
+        return report
     report["operating_points"] = {corner: [{"load_a": point["load_a"],
                                             "supply_a": point["supply_a"],
                                             "nodes_v": {node: round(value, 5) for node, value in sorted(point["nodes"].items())}}
