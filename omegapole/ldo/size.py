@@ -201,7 +201,7 @@ def block_operating_points(report, netlist, chip, folder, jobs=None):
             devices[name] = values
         supply = -float(raw["i(vin)"][0]) if "i(vin)" in raw else None
         points.setdefault(corner, []).append({"load_a": load, "nodes": nodes, "devices": devices,
-                                              "supply_a": supply})
+                                              "supply_a": supply, "unit_a": abs(devices["MNBIAS"]["ids"])})
     return points
 
 
@@ -240,6 +240,7 @@ def size_block(chip, chip_path, table_root="build/gmid", out_dir="sizing", work=
         return report
     report["operating_points"] = {corner: [{"load_a": point["load_a"],
                                             "supply_a": point["supply_a"],
+                                            "unit_a": point["unit_a"],
                                             "nodes_v": {node: round(value, 5) for node, value in sorted(point["nodes"].items())}}
                                            for point in loads] for corner, loads in points.items()}
     from omegapole.ldo import model
