@@ -109,3 +109,24 @@ def test_without_the_level_shift_the_block_is_refused_at_ff_hot_light_load(chip,
     choices = dataclasses.replace(block.Choices(), level_shift=False)
     with pytest.raises(SizingError, match=r"ldo at ff_hot, 0.1 mA: MP2 has VDS -?\d+ mV above VDSsat"):
         size.size_block(chip, "chips/uc1.toml", work=tmp_path, log=lambda text: None, choices=choices, write=False)
+
+
+@pytest.mark.parametrize("light, heavy, refused", [(0.89, 1.2, "light"), (1.2, 1.81, "heavy"), (0.91, 1.79, None)])
+def test_gain_outside_its_band_is_refused(light, heavy, refused):
+    predictions = {"tt": {"gain_hf_light": 1.2, "gain_hf_heavy": 1.2},
+                   "ss_hot": {"gain_hf_light": light, "gain_hf_heavy": heavy}}
+    if refused:
+        with pytest.raises(SizingError, match=f"ss_hot: .* at the {refused} end"):
+            size.check_gain_band(predictions)
+    else:
+        size.check_gain_band(predictions)
+
+
+def test_committed_gain_lies_in_the_band_at_both_load_ends():
+    # T2 of the plan's second review: A holds over load because MRD's current follows it
+    import json
+    from conftest import ROOT
+    report = json.loads((ROOT / "sizing" / "ldo.json").read_text())
+    low, high = report["gain_band"]
+    for figures in report["predictions"].values():
+        assert low <= figures["gain_hf_light"] <= high and low <= figures["gain_hf_heavy"] <= high

@@ -71,6 +71,8 @@ def size_buffers(chip, chip_path, table_root="build/gmid", out_dir="sizing"):
 # REGULATOR
 
 OP_PARAMS = ("ids", "vds", "vdss", "vgs", "gm", "gds")
+# A = gm1 / gm(MRD) times the follower gain of M3: the band that MRD's tracking of the load holds it in
+GAIN_BAND = (0.9, 1.8)
 # Newton from the nodesets, then source stepping: gmin stepping fails on this block at every corner
 # and leaves the rppd model's vmax warnings behind, so it is skipped. rshunt keeps the high-impedance
 # nodes (VA2 at DC, the filtered bias rails) from floating while the sources ramp.
@@ -248,6 +250,19 @@ def size_block(chip, chip_path, table_root="build/gmid", out_dir="sizing", work=
     for corner in chip.corners:
         log(f"ldo: loop model at {corner.name}")
         report["predictions"][corner.name] = model.predict(report, corner, corner_tables(corner, table_root))
+    report["gain_band"] = list(GAIN_BAND)
+    check_gain_band(report["predictions"])
     path = Path(out_dir) / "ldo.json"
     path.write_text(json.dumps(report, indent=1) + "\n")
     return path
+
+
+def check_gain_band(predictions):
+    """A above the lag of VA2 at both load ends of every corner lies in GAIN_BAND, or the sizing is refused."""
+    low, high = GAIN_BAND
+    for corner, figures in predictions.items():
+        for end in ("light", "heavy"):
+            value = figures[f"gain_hf_{end}"]
+            if not low <= value <= high:
+                raise SizingError(f"ldo at {corner}: the gain from VOUT to VG above the lag is {value:.3f} at the "
+                                  f"{end} end, outside the band {low} to {high} that the design holds")
