@@ -1,9 +1,9 @@
 Design review
 =============
 
-The regulator plan has two sets of findings. The first set (R1 to R10 and the notes without a fault) is recorded in "Design review of the architecture" and is entered here in our own words. The second set (S1 to S4) came from reading the plan in "omegapole architecture" against its section "Specification". No finding in either set rests on a simulation of the regulator, and the figures in the failing cases are estimates.
+The regulator plan has three sets of findings. The first set (R1 to R10 and the notes without a fault) is recorded in "Design review of the architecture" and is entered here in our own words. The second set (S1 to S4) came from reading the plan in "omegapole architecture" against its section "Specification". The third set (T1 to T6) is the plan's second review in "Design review of the architecture", section "Review after the first landing". The failing cases of the first two sets are estimates, not simulations of the regulator.
 
-This release holds the gm/ID tables and the two buffer cells (ldo_essf and ldo_ssf) with their essf and ssf testbenches. R4 is the one finding whose covering testbenches belong to this release. Every other finding concerns a part that is not built yet. For those the table names the test or testbench that will cover the finding when the part comes, and the pending row that keeps it open until then.
+The regulator now exists as a schematic (netlist/ldo.spice, written by ``omegapole emit`` from sizing/ldo.json) with its dc, loop, psr, iq and noise testbenches, judged by ``signoff run`` on the schematic at the five corners and in 40 mismatch samples. Its figures are given once, in "Regulator design notes", section "Results on the schematic". The status column below names the test or row that covers each finding and says what is still open.
 
 First review
 ------------
@@ -22,20 +22,20 @@ First review
      - high
      - C1 held VSET while the adaptive bias moved I1 eight-fold, so VOUT = VSET + VSG1 jumped by 0.1 to 0.3 V until the outer loop caught up (VSG1 0.71 to 0.99 V at tt for 26/0.4 µm between 20 and 160 µA). VOUT went up on a load rise and down on release. At ss_cold the EA had to hold VSET at 0.12 V.
      - M1R is a diode below VMIR, which the EA holds, with the same adaptive share and current density as M1. C1 is placed on VMIR, so VSET follows at the diode's speed. Undershoot and overshoot are read over both edges of a 0.1 to 5 to 0.1 mA cycle.
-     - load_step testbench at every corner and mismatch sample, and a model test in which I1 alone is stepped 8 times and VOUT must stay within 5 mV
-     - not built yet, held by ldo:spec:undershoot*
+     - the model test in which I1 alone steps 8 times (tests/test_model.py), and the load_step testbench at every corner and mismatch sample
+     - built: M1R is a diode below VMIR with a third of M1's width and current, C1 (2 pF) sits on VMIR. The load_step testbench is not written yet, held by ldo:spec:undershoot*
    * - R2
      - high
      - Internal poles at twice fu leave 28° of margin with three poles, 11° with four and −21° with six at fu = 330 MHz. VA1 and Y were not in the pole list.
      - The sizing works on the summed phase of the nodal model, with VA1, Y and the sense mirror included. For 45° four poles must each sit at 4.5 times the crossover, six at 7 times.
-     - loop testbench rows pm_*, and a model test against a hand phase sum for a known set of poles
-     - not built yet, held by ldo:spec:pm_light*, pm_heavy*, pm_ea_light*, pm_ea_heavy*, pm_essf_light* and pm_essf_heavy*
+     - loop testbench rows pm_* at 7 log-spaced loads, and the model test against a hand phase sum for a known set of poles (tests/test_model.py)
+     - met on the schematic at every corner and sample; the rows wait for the layout (ldo:spec:pm_light and the other pm rows)
    * - R3
      - high
      - VA2 had no load. A current-source load gives A of 170 to 220 with the VA2 pole at 40 to 85 MHz, below fu, and a diode load gives A of 1.6.
      - RA2 (rppd or a triode hv PMOS) from VIN to VA2 sets A and the VA2 pole. It also makes VG follow VIN at low frequency, which helps the PSR.
-     - loop and psr testbenches, and the model rows ugf_light_model and ugf_heavy_model
-     - not built yet, held by ldo:spec:ugf_light_model*, ugf_heavy_model* and psr_10k*
+     - loop and psr testbenches, rows ugf_light_model, ugf_heavy_model and psr_10k
+     - built as the diode MRD coupled to VA2 by CA2, not as a triode PMOS from VIN (see "Regulator design notes", section "The regulator as sized"); psr_10k met on the schematic
    * - R4
      - high
      - Equations (1) and (2) of the letter assume ideal sources at the drain of M4. With plain mirrors the .ac output impedance is 4 to 54 times off the equations, against a 30 % row. With Y biased from VMIR the Y sink sits at 0.2 to 0.5 V and has no room for a cascode.
@@ -46,14 +46,14 @@ First review
      - medium
      - One VMIR on the gates of both M2 and M5 has no valid window. At ff_hot light load M5 has 0.10 V across it (gm/gds of 4.3 instead of 36). At ss_cold full load VGS2 of 1.03 V puts VA1 at 0.17 V and Y at 0.19 V, and the Y sink loses 24 % of its current.
      - VB1 and VB2 come from their own replica stacks, which carry the adaptive share. The tool rejects any sizing that fails the saturation check at any corner or load.
-     - a sizing test in which a design failing saturation at ss_cold is refused, and the operating points of the dc testbench
-     - the saturation check and its refusal test exist for the buffer sizing (tests/test_buffer.py, tests/test_buffer_model.py). The replica stacks are not built yet, held by ldo:spec:vout* and load_regulation*
+     - tests/test_block.py: a device just under 50 mV is refused with its device, corner and load named, and the block without its level shift is refused at ff_hot, 0.1 mA (MP2)
+     - built: VB1 and VB2 come from replica stacks on the adaptive unit, and the sizer solves the block with ngspice at every corner and at all 7 loads
    * - R6
      - medium
      - The sense path (VG, MPS, sense mirror, VA2, VG) is a positive loop whose gain at 5 mA is about 3 to 6.6 times that of the main path. A probe that breaks VG only at the gate of MP leaves MPS on the driving side and cannot see it.
      - The main-loop probe breaks the E-SSF output ahead of both MP and MPS (VG_DRV and VG). The sense path is in the model and its mirror pole is placed.
-     - break point of the loop testbench, and a model test with the sense path switched on and off
-     - not built yet, held by ldo:spec:pm_light* and pm_heavy*
+     - break of the loop testbench at VG_DRV/VG ahead of XPASS (MP, MPS, MPS2), the comparison of Tian's probe with a plain break (tests/test_ldo_probe.py), and the model test with the sense path on and off (tests/test_model.py)
+     - built; the two branches whose sense path does not balance at VA2 (the sinks of MRD and M3) take their gates through RC filters
    * - R7
      - medium
      - The worst undershoot corner is ss_hot (ΔVSG of 0.71 V), not ss_cold. For 45 mV, A must reach 16 there, which puts fu at 290 MHz at ss_hot and 430 MHz at ff_cold (90 pF), with internal poles at 1.5 to 3 GHz. By hand figures a linear loop at this current misses 60 mV.
@@ -123,14 +123,14 @@ These four cases came from reading the plan and the specification. Nothing was s
      - high
      - M1R's adaptive current is drawn from the EA output. On a 0.1 to 5 mA step it rises 8-fold (about 3 to 24 µA) and discharges C1 (15 pF) at about 1.4 V/µs. VMIR, and VOUT with it, falls by up to about 70 mV before the outer loop (100 to 300 kHz crossover) corrects it. This comes on top of the 45 mV dynamic budget of the 60 mV row, and none of the three planned undershoot attempts acts on VMIR.
      - The adaptive part of M1R's current is fed into VMIR from VIN through a PMOS mirror matched to the sense path, and the EA supplies only the constant part. The movement of VMIR is counted in the undershoot budget.
-     - load_step testbench (row undershoot), and the model's undershoot estimate with VMIR included
-     - not built yet, rule in the design notes, held by ldo:spec:undershoot*
+     - load_step testbench (row undershoot), and the model's undershoot estimate
+     - built: MPF feeds M1R's adaptive current into VMIR from VIN and the EA follower carries only its own constant current. The load_step testbench is not written yet, held by ldo:spec:undershoot*
    * - S2
      - high
      - Phase margin is read only at the two load ends. With an adaptive ratio of 15 that is linear in load, the pole-to-crossover ratio is lowest in between. At 0.5 mA the internal poles rise 2.1 times and the crossover 3 times, so six poles at 7 times the crossover fall to about 5 times and the margin to about 28°, while pm_light and pm_heavy still pass.
      - The loop testbench probes each loop at log-spaced loads from 0.1 to 5 mA. It prints the lowest margin of the lower half of the range as pm_*_light and that of the upper half as pm_*_heavy, each half including its end. The sizing applies the same two figures.
-     - loop testbench, rows pm_*
-     - not built yet, rule in the design notes, held by ldo:spec:pm_light*, pm_heavy*, pm_ea_light*, pm_ea_heavy*, pm_essf_light* and pm_essf_heavy*
+     - loop testbench rows pm_*, and tests/test_loop_post.py for the pick of the least margin of each half
+     - met on the schematic at every corner and sample
    * - S3
      - high
      - The start-up testbench reads VOUT only 40 µs after the ramp, so an overshoot during start-up goes unseen. VMIR runs towards its upper limit while FB is low, VOUT reaches 1.2 V only at VIN of about 2.2 V, and the outer loop needs 0.5 µs or more to pull VMIR back. The estimated peak is 1.5 V or more, and the sg13_lv devices of the second chip sit directly on VOUT.
@@ -141,5 +141,55 @@ These four cases came from reading the plan and the specification. Nothing was s
      - medium
      - The loop probes break nets inside ldo (the E-SSF output ahead of MP and MPS, X at the gate of M6, the EA output ahead of C1), but ldo has only the ports VIN, VSS, VOUT, VREF and IBIAS. On the extracted netlist, where the rows are judged, each break is a closed net.
      - ldo gets a pair of ports at each break (VG_DRV and VG, X_DRV and X, EA_DRV and VMIR). Each pair is joined by metal in the parent and by a 0 V source in every testbench other than the loop testbench. The model includes the parasitics of each pair. Because X is inside ldo_essf, that cell has the X_DRV and X pair as well.
-     - loop testbench, rows pm_*
-     - ldo_essf carries its X pair in this release (lvs matches its 9 ports). The rest is not built yet, with the rule in the design notes, held by ldo:spec:pm_light* and the other pm rows
+     - loop testbench rows pm_*
+     - built: ldo carries VG_DRV/VG, X_DRV/X and EA_DRV/VMIR, joined by 0 V sources outside the loop testbench. ldo_essf_adaptive carries the X pair. The parasitics of the pairs enter the model with the layout
+
+Review after the first landing
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 30 18 16
+
+   * - id
+     - severity
+     - failing case
+     - fix in the design
+     - covering test or run
+     - status
+   * - T1
+     - high
+     - The E-SSF as first sized (ldo_essf, M6 2.35/3 µm) has an inductive output impedance above about 40 kHz and peaks with MP's gate near 89 MHz. At 15 times its current it falls into triode.
+     - The regulator's E-SSF (ldo_essf_adaptive) follows the adaptive unit over 16:1 with M4 of 80/0.4 µm, M6 of 12/1 µm and CX (1.2 pF) on X as the dominant pole of its loop. ldo_essf keeps its light-load bias for the equation check.
+     - loop testbench rows pm_essf_light and pm_essf_heavy, the fault x_compensation_removed, and the essf testbench's run at the regulator's full-load bias
+     - met on the schematic; the full-load run of the essf testbench is given in "Regulator design notes", section "Buffers as sized"
+   * - T2
+     - high
+     - A = 0.85·gm1·RA2 with a fixed RA2 falls several times from 5 mA to 0.1 mA, and the undershoot is the integral of dVSG/A over the load.
+     - RA2 is the diode MRD, whose current is three units of the second sense finger, so its conductance follows gm1. The sizer refuses a block whose A above the lag leaves its stated band at either load end of any corner, and writes the undershoot estimate into sizing/ldo.json.
+     - tests/test_block.py (band, both ends, every corner), and the load_step testbench against the estimate
+     - built; the estimate is far above 60 mV with this A, which the undershoot study of the next release starts from
+   * - T3
+     - high
+     - At ff_hot and 0.1 mA, VIN − VA2 = VSG(MP) + VSG(M4) − VGS(M3) leaves MP2 no room.
+     - RLS with 5.8 µA from PB0 shifts VBUF up by 0.23 V into the E-SSF input VLS, bypassed by CLS.
+     - tests/test_block.py: the same block without RLS is refused at ff_hot, 0.1 mA, with MP2 named
+     - met
+   * - T4
+     - medium
+     - VA2's pole is bound to the gain above the lag.
+     - The output-pole-dominant model carries A(f) with the lag of CA2 and MRD, and the nodal model carries every capacitance at VA2.
+     - rows ugf_light_model and ugf_heavy_model, and the model tests
+     - see "Regulator design notes", section "Results on the schematic"
+   * - T5
+     - medium
+     - MPS at 1:1000 needs fingers below the PCell floor, and extraction keeps every finger.
+     - MPS and MPS2 are each one finger of MP (2/0.4 µm, 1:125).
+     - the time of each testbench on the schematic, given with the results
+     - built
+   * - T6
+     - medium
+     - A faster outer loop needs 0.31 mS or more of EA transconductance into C1.
+     - The EA has a 4.7 µA tail and a 6.5 µA follower, with CC of 3 pF and C1 of 2 pF. Its loop crosses at 0.4 to 1.2 MHz. The current table of "Regulator design notes" lists the EA's devices, so the transient study can weigh the lever against the 150 µA row.
+     - iq testbench, and loop testbench rows pm_ea_light and pm_ea_heavy
+     - met on the schematic

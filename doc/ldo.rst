@@ -16,15 +16,16 @@ M1 takes VOUT on its source and M2 folds its current into VA2. M3 shifts VA2 dow
 Cells
 -----
 
-============ ==============================================================
-cell         contents
-============ ==============================================================
-ldo          the whole block
-ldo_essf     the E-SSF that drives VG
-ldo_ssf      the plain SSF, drawn only for the buffer comparison
-ldo_pass     MP, MPS and the n-well guard ring around MP
-ldo_cap      the MIM array of CL
-============ ==============================================================
+================== ============================================================
+cell               contents
+================== ============================================================
+ldo                the whole block
+ldo_essf_adaptive  the E-SSF that drives VG, biased from the adaptive unit
+ldo_pass           MP, MPS and MPS2 (the n-well guard ring comes with the layout)
+ldo_cap            the MIM array of CL
+ldo_essf           the E-SSF of the letter's equation (2), at light-load bias
+ldo_ssf            the plain SSF, drawn only for the buffer comparison
+================== ============================================================
 
 The two buffer cells share their ports, except VB and the X pair. The X and Y sources must look like ideal current sources, because the letter's equations (1) and (2) assume them. Both cells therefore use cascoded sources, with their cascode gates biased by local branches from PB and NB.
 
@@ -126,22 +127,64 @@ outer (EA)  VOUT, divider, EA, VMIR, M1R, VSET, FVF, VOUT    EA_DRV / VMIR
 
 The main-loop break lies ahead of both MP and MPS, so the sense path is part of the loop seen by the probe. Above the output pole the main loop gain is A(f)·gmP/(2π f CL). The internal poles (VA1, VA2, VBUF, Y, the X and VG pair and the sense mirror) add their phase at the crossover, so the sizing works on the summed phase from the nodal model and never on a pole-spacing rule.
 
-Adaptive bias
--------------
+The regulator as sized
+----------------------
 
-MPS is a 1:1000 copy of MP. Its current is mirrored into I1, I1R, the replica stacks, I2, M3 and the E-SSF, as in "A Fast-Transient On-Chip LDO Based on Self-Biasing in 12nm CMOS", section 2.3. The internal currents rise about 15 times from light to full load, so the internal poles follow gmP while the light-load current stays near 125 µA against the 150 µA row. At 5 mA the ground current is about 1 mA and is reported as iq.ignd_full_ua.
+``omegapole size`` writes the block into sizing/ldo.json and ``omegapole emit`` writes netlist/ldo.spice from it, with the subcircuits ldo_pass, ldo_cap, ldo_essf_adaptive and ldo. The sizes are the design choices of omegapole/ldo/block.py in units of the adaptive mirror (one NMOS unit of 3.25/1 µm and one PMOS unit of 11.25/1 µm, the reference devices of the buffer sizer). The sizer does not search them. It solves the operating point of the block with ngspice at the five corners and at the seven log-spaced loads of the loop testbench (0.1 to 5 mA with 0.707 mA in the middle), refuses the sizing when any device that is not a diode has less than 50 mV between VDS and VDSsat, and writes the operating points and the model's predictions for every corner beside the devices.
 
-The sense path runs from VG back to VG with a positive sign. The model carries it and places its mirror pole. The mismatch of the weak-inversion sense device must fit in the 25 µA left at light load.
+The currents below are the tt operating points of that solution at 0.1 and 5 mA.
 
-Rules for parts not built yet
------------------------------
+============= ============ ================================================= ========= =========
+instance      kind         role                                              0.1 mA    5 mA
+============= ============ ================================================= ========= =========
+xpass/MP      sg13_hv_pmos pass device, 250/0.4 µm in 125 fingers of 2 µm    111 µA    5.12 mA
+xpass/MPS     sg13_hv_pmos sense device, one finger of MP, into NBIAS        0.94 µA   41 µA
+xpass/MPS2    sg13_hv_pmos second sense finger, into the diode MNSN          0.94 µA   41 µA
+MPI0          sg13_hv_pmos fixed part of the adaptive unit, from PB0         1.8 µA    1.8 µA
+MNBIAS        sg13_hv_nmos diode of the adaptive unit (NBIAS)                2.7 µA    43 µA
+MPBIAS        sg13_hv_pmos PMOS diode of the adaptive unit (PBIAS)           3.3 µA    45 µA
+M1            sg13_hv_pmos common gate from VOUT to VA1, 180/0.4 µm          6.3 µA    117 µA
+MN1           sg13_hv_nmos sink of I1 + I2, 6 units                          16 µA     251 µA
+M2            sg13_hv_nmos folded cascode from VA2 to VA1, gate on VB1       9.8 µA    135 µA
+MP2           sg13_hv_pmos source of I2 into VA2, 3 units                    9.8 µA    135 µA
+MRD           sg13_hv_pmos diode load of VA2 (RA2), through CA2 (16 pF)      3.7 µA    131 µA
+MNRD          sg13_hv_nmos sink of MRD, three units of filtered MPS2 current  3.7 µA    130 µA
+M1R           sg13_hv_pmos diode replica of M1 below VMIR, a third of M1     2.7 µA    41 µA
+MPF           sg13_hv_pmos feed of M1R's adaptive current into VMIR          3.3 µA    45 µA
+M2R, MBS1     sg13_hv_nmos replica stack of VB1                              3.3 µA    45 µA
+M3            sg13_hv_nmos source follower from VA2 to VBUF                  8.9 µA    127 µA
+RLS, CLS      rppd, cmim   level shift of 0.23 V from VBUF up to VLS         5.8 µA    5.9 µA
+xessf/M4      sg13_hv_pmos E-SSF follower from VLS to VG_DRV, 80/0.4 µm      20 µA     262 µA
+xessf/M5      sg13_hv_nmos E-SSF common gate from Y to X, gate on VB2        6.4 µA    89 µA
+xessf/M6      sg13_hv_nmos E-SSF shunt from VG_DRV to VSS, 12/1 µm           13 µA     186 µA
+xessf/MT      sg13_hv_pmos E-SSF source into VG_DRV, 10 units                33 µA     448 µA
+xessf/MYS     sg13_hv_nmos E-SSF Y sink, 8 units of 3.25/1.5 µm              26 µA     351 µA
+M5R, MBS2     sg13_hv_nmos replica stack of VB2                              3.3 µA    45 µA
+CX            cap_cmim     1.2 pF on X, the dominant pole of the E-SSF loop
+MEA1, MEA2    sg13_hv_pmos EA input pair, 20/2 µm, tail MEAT                 2.3 µA    2.3 µA
+MEAF          sg13_hv_pmos EA source follower onto EA_DRV, source MEAFT      6.5 µA    10 µA
+CC, C1        cap_cmim     3 pF on the EA output node, 2 pF on VMIR
+R1, R2        rppd         divider, 120 kΩ each                              5.0 µA    5.0 µA
+xcap/CL0..12  cap_cmim     CL, 13 units of 7.69 pF (100 pF)
+============= ============ ================================================= ========= =========
 
-These rules come from the second reading of the plan in "Design review", section "Second review". None of the parts they govern exists yet.
+**Adaptive bias.** MPS is one finger of MP (1:125) and feeds the diode MNBIAS together with the fixed 1.8 µA of MPI0, as in "A Fast-Transient On-Chip LDO Based on Self-Biasing in 12nm CMOS", section 2.3. The unit current rises from 2.7 to 43 µA, about 16 times, and every branch of the FVF, the replica stacks and the E-SSF is a count of units. The quiescent current at 0.1 mA is 123 µA at tt and the ground current at 5 mA is 1.43 mA. The sense path is a positive path from VG back to VG. Its parts are balanced at VA2: MN1 (6 units) takes the adaptive part of I1 and I2, MP2 (3 units) returns I2, and the replica M1R, whose current also follows the unit, moves VSET so that M1 takes the rest. Two branches would not balance, the sink of MRD and the sink of M3. They take their gates from RC filters (RF and CF, 200 kΩ and 2 pF, 400 kHz), so that their part of the sense path is slow next to the main loop.
 
-**VMIR feed.** The adaptive part of M1R's current must not be drawn from the EA. On a 0.1 to 5 mA step it rises from about 3 to 24 µA and would discharge C1 (about 15 pF) at about 1.4 V/µs, pulling VMIR and VOUT down by up to about 70 mV before the outer loop responds. The adaptive part is fed into VMIR from VIN by a PMOS mirror matched to the sense path, and the EA supplies only the constant part. The feed is a further branch of the sense path and lies on the VG side of the main-loop break. The model's undershoot estimate includes the movement of VMIR.
+**Gain from VOUT to VG.** RA2 is the diode MRD coupled to VA2 through CA2. Its conductance follows its current, which is three units of the second sense finger alone, so the gain above the lag, gm1/gm(MRD), stays between 1.0 and 1.6 over load and corner (sizing/ldo.json, gain_hf_light and gain_hf_heavy). At DC VA2 carries only MP2 and M2, and the main loop gain at low frequency is several thousand. We chose the coupled diode over a triode PMOS from VIN because VIN − VA2 moves by the change of VSG of MP (about 0.6 V) over the load range. A resistor that tracks gm1 would then need about 300 µA at 5 mA. The lag's zero sits at gm(MRD)/(2π·16 pF), 0.85 MHz at 0.1 mA and 11.5 MHz at 5 mA at tt, three to four times below the crossover.
+
+**Level shift.** VIN − VA2 = VSG(MP) + VSG(M4) + V(RLS) − VGS(M3). Without RLS, MP2 has no room at ff_hot and 0.1 mA, and the sizer refuses the block there (tests/test_block.py). RLS with 5.8 µA from PB0 adds 0.23 V, and CLS (1 pF) bypasses it above about 4 MHz.
+
+**The E-SSF of the regulator.** The block places ldo_essf_adaptive, not ldo_essf. Its currents follow the adaptive unit over the whole 16:1 range. M6 is 12/1 µm so that the X node does not need L = 3 µm, and the loop of the E-SSF is compensated by CX on X. The Y sink is one long-channel device (3.25/1.5 µm units) fed from its own diode MNBY, without a cascode. We tried a cascoded Y sink with its gate diode on the same unit in this release. Its window does not span 16:1: in the runs of the design exploration MYS fell 11 mV into triode at ss_hot and 0.1 mA, and MYC 135 mV at ff_hot and 5 mA. Without the cascode, the resistance at Y is the Y sink's and not ro4, so the letter's equation (2) does not describe this buffer. The table model put equation (2) 51 to 65 % below the full expression at the light-load bias of the essf testbench, against the 30 % of the row rout_essf. ldo_essf therefore stays the buffer of the equation check, at its light-load bias, and keeps its rows.
+
+Rules from the second review
+----------------------------
+
+These rules come from the second reading of the plan in "Design review", section "Second review". The VMIR feed, the phase margin over load and the probe-break pairs are built in this release. The start-up limit is not built yet.
+
+**VMIR feed.** The adaptive part of M1R's current must not be drawn from the EA. On a 0.1 to 5 mA step it rises from about 3 to 24 µA and would discharge C1 (about 15 pF) at about 1.4 V/µs, pulling VMIR and VOUT down by up to about 70 mV before the outer loop responds. The adaptive part is fed into VMIR from VIN by a PMOS mirror matched to the sense path (MPF), and the EA supplies only the constant part. The feed is a further branch of the sense path and lies on the VG side of the main-loop break. The model's undershoot estimate does not include the movement of VMIR yet.
 
 **Phase margin over load.** With an adaptive ratio linear in load, the pole-to-crossover ratio is lowest between the load ends. At 0.5 mA the internal poles have risen 2.1 times and the crossover 3 times, so six poles placed at 7 times the crossover fall to about 5 times. By that estimate the margin drops to about 28 degrees while both end-point rows still pass. The loop testbench therefore probes each loop at the log-spaced loads of the model's sweep from 0.1 to 5 mA. The lowest margin among the loads up to the geometric middle of the range (about 0.71 mA, 0.1 mA included) is printed as pm_*_light, and the lowest among the loads from the middle up to 5 mA as pm_*_heavy. The sizing judges the same two figures.
 
-**Start-up peak.** While FB is low during start-up, VMIR runs towards its upper limit. VOUT reaches 1.2 V only when VIN is near 2.2 V, and the outer loop then needs 0.5 µs or more to pull VMIR back. We estimate that VOUT can overshoot to 1.5 V or more, and the sg13_lv devices of the second chip sit directly on VOUT. VMIR is limited during start-up by a soft start of the reference path or by a clamp, chosen with the EA design. The start-up testbench prints the peak of VOUT over the whole run at both load ends as startup.vout_peak_v. Our own configuration judges it with the row startup_peak, at most 1.32 V. This is the 1.2 V that the kit names for its thin-oxide logic devices ("SG13G2 Process Specification", section 1 "General Information") plus 10 %. It stays below the VGS of at most 1.65 V at 125 °C that the same document states for the thin-oxide NMOS and PMOS (sections 2.1 "NMOS" and 2.2 "PMOS"). The 20 ns maximum step of the start-up testbench is short enough for an overshoot that lasts 0.5 µs or more.
+**Start-up peak.** While FB is low during start-up, VMIR runs towards its upper limit. VOUT reaches 1.2 V only when VIN is near 2.2 V, and the outer loop then needs 0.5 µs or more to pull VMIR back. We estimate that VOUT can overshoot to 1.5 V or more, and the sg13_lv devices of the second chip sit directly on VOUT. VMIR is to be limited during start-up by a soft start of the reference path or by a clamp. In this release it has no limit: the EA's follower MEAF can only sink, so while FB is low MEAFT and MPF pull VMIR towards VIN. The limit comes with the start-up testbench. The start-up testbench prints the peak of VOUT over the whole run at both load ends as startup.vout_peak_v. Our own configuration judges it with the row startup_peak, at most 1.32 V. This is the 1.2 V that the kit names for its thin-oxide logic devices ("SG13G2 Process Specification", section 1 "General Information") plus 10 %. It stays below the VGS of at most 1.65 V at 125 °C that the same document states for the thin-oxide NMOS and PMOS (sections 2.1 "NMOS" and 2.2 "PMOS"). The 20 ns maximum step of the start-up testbench is short enough for an overshoot that lasts 0.5 µs or more.
 
-**Probe-break pairs.** Every row is judged on the extracted netlist, where a break inside ldo would be a closed net. Each break therefore comes out of ldo as a pair of ports (VG_DRV and VG, X_DRV and X, EA_DRV and VMIR). The pair is joined by metal in the parent cell and by a 0 V source in every testbench other than the loop testbench. The model includes the parasitics of both ports of each pair. X lies inside ldo_essf, so that cell brings out the X_DRV and X pair too, and its essf testbench joins them by a 0 V source.
+**Probe-break pairs.** Every row is judged on the extracted netlist, where a break inside ldo would be a closed net. Each break therefore comes out of ldo as a pair of ports (VG_DRV and VG, X_DRV and X, EA_DRV and VMIR). The pair is joined by metal in the parent cell and by a 0 V source in every testbench other than the loop testbench. The model will include the parasitics of both ports of each pair once the layout exists. X lies inside the E-SSF, so ldo_essf and ldo_essf_adaptive bring out the X_DRV and X pair too, and the essf testbench joins them by a 0 V source.
