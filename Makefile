@@ -18,7 +18,7 @@ export OMEGAPOLE_JOBS := $(JOBS)
 
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all tables size netlist layout test signoff clean
+.PHONY: all tables size netlist layout test benchmark signoff clean
 
 all: tables size netlist layout
 
@@ -52,6 +52,10 @@ build/gds/%.gds: layout/%.py layout/analog.py sizing/%.json
 
 test: $(SETUP) tables layout
 	$(PYTHON) -m pytest -q
+
+# loop model against the ngspice loop bench at every corner, timed
+benchmark: tables
+	$(PYTHON) -m omegapole.ldo.benchmark
 
 signoff: layout
 	signoff run signoff/ldo.toml

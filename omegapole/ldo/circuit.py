@@ -55,6 +55,27 @@ class Bias:
     reversed: bool = False
 
 
+def stamps(device, values, with_caps=True):
+    """Small-signal entries of one MOS from its table values.
+
+    Returns the conductance entries as (row node, column node, siemens), with the current
+    leaving the row node, and the capacitor branches as (node, node, farads), none without caps.
+    """
+    d, s = (device.s, device.d) if values["reversed"] else (device.d, device.s)
+    gm, gds, gmb = (values[k] for k in SMALL_SIGNAL)
+    entries = []
+    # current d to s = gm vgs + gds vds + gmb vbs, the same form for both polarities
+    for row, sign in ((d, 1.0), (s, -1.0)):
+        entries += [(row, device.g, sign * gm), (row, d, sign * gds), (row, device.b, sign * gmb),
+                    (row, s, -sign * (gm + gds + gmb))]
+    if not with_caps:
+        return entries, []
+    branches = [(a, b, abs(values[name])) for a, b, name in
+                ((device.g, s, "cgs"), (device.g, d, "cgd"), (device.g, device.b, "cgb"),
+                 (d, device.b, "cjd"), (s, device.b, "cjs"))]
+    return entries, branches
+
+
 @dataclass
 class OperatingPoint:
     voltages: dict
@@ -163,20 +184,13 @@ class Circuit:
                 y[index[row], index[column]] += value
 
         for device in self.devices:
-            values = op.devices[device.name]
-            d, s = (device.s, device.d) if values["reversed"] else (device.d, device.s)
-            gm, gds, gmb = (values[k] for k in SMALL_SIGNAL)
-            # current d to s = gm vgs + gds vds + gmb vbs, the same form for both polarities
-            for row, sign in ((d, 1.0), (s, -1.0)):
-                add(row, device.g, sign * gm)
-                add(row, d, sign * gds)
-                add(row, device.b, sign * gmb)
-                add(row, s, -sign * (gm + gds + gmb))
+            entries, branches = stamps(device, op.devices[device.name], with_caps)
+            for row, column, value in entries:
+                add(row, column, value)
             if with_caps:
                 omega = 2j * math.pi * frequency
-                for a, b, name in ((device.g, s, "cgs"), (device.g, d, "cgd"), (device.g, device.b, "cgb"),
-                                   (d, device.b, "cjd"), (s, device.b, "cjs")):
-                    c = abs(values[name]) * omega
+                for a, b, farads in branches:
+                    c = farads * omega
                     add(a, a, c)
                     add(b, b, c)
                     add(a, b, -c)
