@@ -29,7 +29,7 @@ First review
      - Internal poles at twice fu leave 28° of margin with three poles, 11° with four and −21° with six at fu = 330 MHz. VA1 and Y were not in the pole list.
      - The sizing works on the summed phase of the nodal model, with VA1, Y and the sense mirror included. For 45° four poles must each sit at 4.5 times the crossover, six at 7 times.
      - loop testbench rows pm_* at 7 log-spaced loads, and the model test against a hand phase sum for a known set of poles (tests/test_model.py)
-     - met on the schematic at every corner and sample; the rows wait for the layout (ldo:spec:pm_light and the other pm rows)
+     - met on the schematic at every corner and sample; the rows wait for the layout (ldo:spec:pm_light and the other pm rows). The hand sum in the test gives 39.9° for four equal poles at 4.5 times the crossover and 41.3° for six at 7 times, so 45° needs about 5 times for four poles
    * - R3
      - high
      - VA2 had no load. A current-source load gives A of 170 to 220 with the VA2 pole at 40 to 85 MHz, below fu, and a diode load gives A of 1.6.
