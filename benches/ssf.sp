@@ -1,4 +1,4 @@
-* Plain SSF output resistance at the operating point
+* Plain SSF output impedance at the light-load and full-load bias
 * written by 'omegapole emit' from sizing/ldo_ssf.json; do not edit
 
 * SUPPLY AND DRIVE
@@ -19,7 +19,23 @@ XLOAD vin out vin vin sg13_hv_pmos w=250u l=0.4u ng=25
 XDUT vin vss in out pb nb ldo_ssf
 ITEST vss out dc 0 ac 1
 
+.control
+* LIGHT-LOAD BIAS
 * v() in an AC measure is the real part, which at 100 Hz is the output resistance
-.ac dec 10 10 1k
-.meas ac rout_ohm find v(out) at=100
+ac dec 10 10 1k
+meas ac rout_ohm find v(out) at=100
+ac lin 3 3568633.2 3640726.8
+let zout = mag(v(out))
+meas ac zout_fc_light_ohm find zout at=3604680
+
+* FULL-LOAD BIAS
+* 15.8 times the light-load references, the adaptive unit's rise in the regulator
+alter irefn dc = 7.902e-05
+alter irefp dc = 7.902e-05
+ac dec 10 10 1k
+meas ac rout_heavy_ohm find v(out) at=100
+ac lin 3 25732476 26252324
+let zout = mag(v(out))
+meas ac zout_fc_heavy_ohm find zout at=25992400
+.endc
 .end

@@ -75,6 +75,31 @@ ff_hot   5.09 Ω       4.43 Ω       4.46 Ω     13.9 %    180.8 Ω      184.1 �
 
 Equation (2) reads high because it leaves out two terms that pull in opposite directions. The body effect of M5, whose source sits at Y (0.68 to 0.80 V), raises the gain of M5 from gm5·ro5 to (gm5 + gmb5)·ro5 and lowers the output resistance by 17 to 19 %. On its own it would put equation (2) at 2.12 Ω at tt, 12 % below the .ac figure. The cascoded sources are not ideal, which raises the output resistance by 10 to 15 % again. At tt the Y sink has 18 MΩ and the X source 2.2 GΩ, which Y sees divided by (gm5 + gmb5)·ro5 (74) as 30 MΩ. The resistance at Y is then 1.21 MΩ instead of ro4 (1.36 MΩ). We tested this on the full expression by making one term ideal at a time. At tt an ideal Y sink lowers it from 2.33 to 2.18 Ω, an ideal X source to 2.24 Ω and both to 2.08 Ω, while gds6 and the gds of the top source change it by less than 0.01 %. Equation (2) with gm5 + gmb5, and with ro4 replaced by the resistance at Y, lands within 3.0 % of the full expression at every corner. The full expression lies within 3.7 % of the .ac figures. The E-SSF lowers the output resistance by gm5·ro5, which the tables put at 60 at tt.
 
+**Full-load bias.** The essf and ssf testbenches make a second run in which both references are raised by the rise of the regulator's adaptive unit from 0.1 to 5 mA at tt (15.8 times, from sizing/ldo.json), with VB and the input held. Each run also prints the magnitude of the output impedance at the main loop's crossover, at the light-load bias for 0.1 mA and at the full-load bias for 5 mA. The crossovers are the output-pole-dominant figures of sizing/ldo.json at tt (3.60 and 26.0 MHz). benches/rout_err.py compares each figure with the table model under stretch rows of our own (rout_essf_heavy, rout_ssf_heavy, zout_essf_fc_light and zout_essf_fc_heavy, at most 30 %). The figures below come from the same signoff run as the table above.
+
+======== ============ ============ ========== ============ ============ ==========
+corner   E-SSF eq (2) E-SSF full   E-SSF .ac  SSF eq (1)   SSF full     SSF .ac
+======== ============ ============ ========== ============ ============ ==========
+tt       0.42 Ω       539 Ω        607 Ω      397 Ω        347 Ω        401 Ω
+ss_cold  0.43 Ω       832 Ω        847 Ω      517 Ω        398 Ω        440 Ω
+ss_hot   0.67 Ω       1035 Ω       1028 Ω     2196 Ω       970 Ω        1028 Ω
+ff_cold  0.36 Ω       30.1 Ω       32.6 Ω     94.0 Ω       92.5 Ω       99.4 Ω
+ff_hot   0.47 Ω       448 Ω        539 Ω      426 Ω        386 Ω        458 Ω
+======== ============ ============ ========== ============ ============ ==========
+
+ldo_essf does not survive the full-load bias. MYC lies 0.82 to 1.08 V below saturation at every corner (sizing/ldo_essf.json, saturation_full_load), so the E-SSF loses its loop gain and its output resistance rises from 2.4 Ω to 607 Ω at tt. Equation (2) assumes every device in saturation and reads 0.42 Ω, so rout_essf_heavy misses by 99 % at every corner. The full expression of the table model, which takes the devices where they are, stays within 17 % of the .ac figure. In the plain SSF, MT goes 7 to 207 mV into triode at four corners and keeps 42 mV at ff_cold. Equation (1) then reads 114 % high at ss_hot, where rout_ssf_heavy misses, and within 17.5 % at the other corners. These runs are the measured form of the reason for ldo_essf_adaptive, whose currents and cascode gates follow the unit.
+
+============================= ========= ========= ========= ========= =========
+ldo_essf, impedance           tt        ss_cold   ss_hot    ff_cold   ff_hot
+============================= ========= ========= ========= ========= =========
+light bias, .ac               207 Ω     196 Ω     271 Ω     180 Ω     251 Ω
+light bias, model             220 Ω     211 Ω     290 Ω     190 Ω     264 Ω
+full-load bias, .ac           757 Ω     872 Ω     1024 Ω    352 Ω     817 Ω
+full-load bias, model         697 Ω     857 Ω     1028 Ω    310 Ω     733 Ω
+============================= ========= ========= ========= ========= =========
+
+The table model follows the .ac magnitude within 7.3 % at the light-load crossover and 12 % at the full-load one. At the crossover the E-SSF is far from its 2.4 Ω, because its own loop has crossed near 40 kHz. For the regulator's own buffer the nodal model of sizing/ldo.json gives 530 Ω at 3.1 MHz and 224 Ω at 31 MHz at tt (zout_essf_at_ugf_ohm). No testbench measures that buffer's impedance inside the block yet.
+
 Device figures from the tables
 ------------------------------
 
@@ -188,3 +213,32 @@ These rules come from the second reading of the plan in "Design review", section
 **Start-up peak.** While FB is low during start-up, VMIR runs towards its upper limit. VOUT reaches 1.2 V only when VIN is near 2.2 V, and the outer loop then needs 0.5 µs or more to pull VMIR back. We estimate that VOUT can overshoot to 1.5 V or more, and the sg13_lv devices of the second chip sit directly on VOUT. VMIR is to be limited during start-up by a soft start of the reference path or by a clamp. In this release it has no limit: the EA's follower MEAF can only sink, so while FB is low MEAFT and MPF pull VMIR towards VIN. The limit comes with the start-up testbench. The start-up testbench prints the peak of VOUT over the whole run at both load ends as startup.vout_peak_v. Our own configuration judges it with the row startup_peak, at most 1.32 V. This is the 1.2 V that the kit names for its thin-oxide logic devices ("SG13G2 Process Specification", section 1 "General Information") plus 10 %. It stays below the VGS of at most 1.65 V at 125 °C that the same document states for the thin-oxide NMOS and PMOS (sections 2.1 "NMOS" and 2.2 "PMOS"). The 20 ns maximum step of the start-up testbench is short enough for an overshoot that lasts 0.5 µs or more.
 
 **Probe-break pairs.** Every row is judged on the extracted netlist, where a break inside ldo would be a closed net. Each break therefore comes out of ldo as a pair of ports (VG_DRV and VG, X_DRV and X, EA_DRV and VMIR). The pair is joined by metal in the parent cell and by a 0 V source in every testbench other than the loop testbench. The model will include the parasitics of both ports of each pair once the layout exists. X lies inside the E-SSF, so ldo_essf and ldo_essf_adaptive bring out the X_DRV and X pair too, and the essf testbench joins them by a 0 V source.
+
+Results on the schematic
+------------------------
+
+The figures below come from ``signoff run signoff/ldo.toml`` (signoff 1.6c) of 2026-12-24 on netlist/ldo.spice as committed with this section, at the five corners and in 40 mismatch samples at tt. signoff runs a row that has samples in those samples only, so each such row has a stretch row of our own (ROW_corners) that prints the same figure at the five corners without mismatch. Margin is the distance to the nearer limit. Every row of ldo is judged on its schematic item, because the layout of ldo is not drawn yet.
+
+======================== =============== ========================= ========================= ========= ======
+row                      limit           worst in 40 samples (tt)  worst at the five corners margin    status
+======================== =============== ========================= ========================= ========= ======
+vout                     1.164..1.236 V  1.2232 V (sample 14)      1.2071 V (ss_cold)        12.8 mV   met
+load_regulation          ≤ 15 mV         1.224 mV (sample 21)      1.245 mV (ss_cold)        13.8 mV   met
+pm_light                 ≥ 45°           58.1° (sample 26)         64.3° (ff_cold)           13.1°     met
+pm_heavy                 ≥ 45°           73.5° (sample 17)         69.8° (ff_cold)           24.8°     met
+pm_ea_light              ≥ 45°           66.3° (sample 26)         70.7° (ff_cold)           21.3°     met
+pm_ea_heavy              ≥ 45°           81.0° (sample 10)         81.3° (ff_cold)           36.0°     met
+pm_essf_light            ≥ 45°           74.5° (sample 14)         74.5° (ff_hot)            29.5°     met
+pm_essf_heavy            ≥ 45°           78.8° (sample 3)          78.2° (ff_cold)           33.2°     met
+psr_10k                  ≤ −35 dB        −63.2 dB (sample 17)      −61.8 dB (ss_cold)        26.8 dB   met
+iq                       ≤ 150 µA        138.1 µA (sample 7)       132.1 µA (ff_cold)        11.9 µA   met
+ugf_light_model          ≤ 30 %                                    18.0 % (ss_cold)          12.0 %    met
+ugf_heavy_model          ≤ 30 %                                    32.9 % (ff_cold)          −2.9 %    missed
+psr_worst                ≤ −15 dB                                  −14.2 dB (ss_hot)         −0.8 dB   missed (stretch)
+noise                    none                                      79.0 µVrms (ss_hot)                 stretch
+ground_current_full_load none                                      1459 µA (ff_cold)                   stretch
+======================== =============== ========================= ========================= ========= ======
+
+ugf_heavy_model stays on signoff/pending with its figure. The output-pole-dominant prediction A·gmP/(2π·CL) leaves out the sense path, which in the nodal model raises the main loop's crossover at 5 mA from 23 to 31 MHz at tt. psr_worst misses at ss_hot (−14.2 dB) and ss_cold (−14.8 dB) and holds at the other corners. The rows rout_essf, rout_ssf and the stretch rows of the buffers at the full-load bias are in section "Buffers as sized".
+
+The faults x_compensation_removed and metal_spacing are caught in the same run. Without CX, pm_essf_heavy falls to −7.3° to −2.3° over the 40 samples. One run of each testbench at tt on the schematic, with signoff's own set-up included, takes 3.2 s (dc), 11.2 s (loop), 1.9 s (psr), 1.8 s (iq) and 1.8 s (noise) with ``signoff sim ... --samples 0``. The whole spec check took 109 s and the faults 157 s on 8 cores.

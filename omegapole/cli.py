@@ -15,9 +15,11 @@ def _tables(args):
 def _size(args):
     from omegapole.ldo import size
     chip = chips.load(args.chip)
-    for path in size.size_buffers(chip, args.chip, args.root, args.out):
+    # the buffers' full-load bias and crossovers come from the regulator's report, so the block goes first
+    block = size.size_block(chip, args.chip, args.root, args.out)
+    print(f"wrote {block}")
+    for path in size.size_buffers(chip, args.chip, args.root, args.out, block_path=block):
         print(f"wrote {path}")
-    print(f"wrote {size.size_block(chip, args.chip, args.root, args.out)}")
 
 
 def _emit(args):

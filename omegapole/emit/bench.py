@@ -2,13 +2,17 @@ import json
 from pathlib import Path
 
 from omegapole.emit.spice import mos_line
+from omegapole.ldo.size import OPTIONS
 
-TITLES = {"ldo_essf": ("essf", "E-SSF output resistance at the operating point"),
-          "ldo_ssf": ("ssf", "Plain SSF output resistance at the operating point")}
+TITLES = {"ldo_essf": ("essf", "E-SSF output impedance at the light-load and full-load bias"),
+          "ldo_ssf": ("ssf", "Plain SSF output impedance at the light-load and full-load bias")}
 FREQUENCY_HZ = 100.0
+CROSSOVER_SPAN = 0.01             # the crossover sweep runs 1 % either side, so its middle point is the crossover
 
 
 def rout_deck(sizing, source):
+    """Title and circuit of the buffer bench. Its runs come from rout_runs, so that the circuit can also be
+    simulated with other runs."""
     cell = sizing["cell"]
     bench = sizing["bench"]
     name, title = TITLES[cell]
@@ -42,13 +46,42 @@ def rout_deck(sizing, source):
           if "X_DRV" in sizing["ports"] else []),
         "ITEST vss out dc 0 ac 1",
         "",
-        "* v() in an AC measure is the real part, which at 100 Hz is the output resistance",
-        ".ac dec 10 10 1k",
-        f".meas ac rout_ohm find v(out) at={FREQUENCY_HZ:g}",
-        ".end",
-        "",
     ]
     return "\n".join(lines)
+
+
+def _crossover(figure, frequency):
+    low, high = frequency * (1 - CROSSOVER_SPAN), frequency * (1 + CROSSOVER_SPAN)
+    return [f"ac lin 3 {low:.9g} {high:.9g}",
+            "let zout = mag(v(out))",
+            f"meas ac {figure} find zout at={frequency:.9g}"]
+
+
+def rout_runs(sizing):
+    """Both bias points in one control section: the light-load bias of the sizing, then both references
+    at the regulator's full-load unit current."""
+    regulator = sizing["bench"]["regulator"]
+    full_load = regulator["full_load_ibias_a"]
+    return "\n".join([
+        ".control",
+        "* LIGHT-LOAD BIAS",
+        "* v() in an AC measure is the real part, which at 100 Hz is the output resistance",
+        "ac dec 10 10 1k",
+        f"meas ac rout_ohm find v(out) at={FREQUENCY_HZ:g}",
+        # meas does not take vm(), so the magnitude is a vector of its own
+        *_crossover("zout_fc_light_ohm", regulator["crossover_light_hz"]),
+        "",
+        "* FULL-LOAD BIAS",
+        f"* {regulator['unit_ratio']:.4g} times the light-load references, the adaptive unit's rise in the regulator",
+        f"alter irefn dc = {full_load:.4g}",
+        f"alter irefp dc = {full_load:.4g}",
+        "ac dec 10 10 1k",
+        f"meas ac rout_heavy_ohm find v(out) at={FREQUENCY_HZ:g}",
+        *_crossover("zout_fc_heavy_ohm", regulator["crossover_heavy_hz"]),
+        ".endc",
+        ".end",
+        "",
+    ])
 
 
 def write_bench(sizing_path, out_dir="benches"):
@@ -56,7 +89,7 @@ def write_bench(sizing_path, out_dir="benches"):
     sizing = json.loads(sizing_path.read_text())
     out = Path(out_dir) / f"{TITLES[sizing['cell']][0]}.sp"
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(rout_deck(sizing, sizing_path.as_posix()))
+    out.write_text(rout_deck(sizing, sizing_path.as_posix()) + "\n" + rout_runs(sizing))
     return out
 
 
@@ -112,7 +145,7 @@ def ldo_deck(sizing, source, name):
     lines += [
         "",
         "* Newton from the nodesets, then source stepping; gmin stepping fails on this block",
-        ".options rshunt=1e12 gminsteps=0",
+        OPTIONS,
         _nodesets(sizing),
         "",
         ".control",

@@ -2,7 +2,7 @@ import dataclasses
 import math
 from dataclasses import dataclass
 
-from omegapole.ldo.circuit import Circuit, CircuitError, Mos
+from omegapole.ldo.circuit import Circuit, CircuitError, Mos, OperatingPoint
 
 NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
 SATURATION_MARGIN = 0.05          # VDS above VDSsat, every device at every corner
@@ -300,3 +300,84 @@ def predict(cell, circuit, op):
         figures |= {"gm5_s": op.devices["M5"]["gm"], "ro5_ohm": 1.0 / op.devices["M5"]["gds"],
                     "gmb5_s": op.devices["M5"]["gmb"]}
     return figures
+
+
+# FULL-LOAD BIAS
+
+FULL_LOAD_STEPS = 8               # geometric steps of IBIAS from the light-load solution
+
+
+def _positive(value, what):
+    # bool is an int to Python
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not (math.isfinite(value) and value > 0):
+        raise BufferError(f"{what} must be a positive number, not {value!r}")
+    return float(value)
+
+
+def regulator_figures(report, ibias, loads, corner="tt"):
+    """IBIAS scaled by the rise of the regulator's adaptive unit from the lightest to the heaviest load
+    at one corner, and the main loop's crossover at both ends, from the regulator's sizing report."""
+    try:
+        points = report["operating_points"][corner]
+        light, heavy = points[0], points[-1]
+        ends = (light["load_a"], heavy["load_a"])
+        units = (light["unit_a"], heavy["unit_a"])
+        figures = report["predictions"][corner]
+        crossovers = (figures["ugf_light_model_hz"], figures["ugf_heavy_model_hz"])
+    except (KeyError, IndexError, TypeError) as error:
+        raise BufferError(f"the regulator's report has no usable {corner} operating points and crossovers "
+                          f"({type(error).__name__}: {error})") from None
+    for load, expected in zip(ends, loads):
+        if not math.isclose(_positive(load, "load_a"), expected, rel_tol=1e-6):
+            raise BufferError(f"the regulator's {corner} loads run from {ends[0]:g} to {ends[-1]:g} A, "
+                              f"not from {loads[0]:g} to {loads[-1]:g} A")
+    ratio = _positive(units[1], "unit_a at the heaviest load") / _positive(units[0], "unit_a at the lightest load")
+    light_hz, heavy_hz = (_positive(value, name) for value, name in
+                          zip(crossovers, ("ugf_light_model_hz", "ugf_heavy_model_hz")))
+    return {"unit_ratio": round(ratio, 4), "full_load_ibias_a": float(f"{ibias * ratio:.4g}"),
+            "crossover_light_hz": float(f"{light_hz:.6g}"), "crossover_heavy_hz": float(f"{heavy_hz:.6g}")}
+
+
+def solve_full_load(devices, conditions, unit_widths, mirror_l_um, ibias, vin, tables, light_op):
+    """The bench at the full-load IBIAS, reached in geometric steps from the light-load solution."""
+    target = conditions["regulator"]["full_load_ibias_a"]
+    guess = dict(light_op.voltages)
+    for step in range(1, FULL_LOAD_STEPS + 1):
+        current = target if step == FULL_LOAD_STEPS else ibias * (target / ibias) ** (step / FULL_LOAD_STEPS)
+        circuit = bench_circuit(devices, conditions, unit_widths, mirror_l_um, current, vin)
+        op = circuit.solve(tables, guess)
+        guess = op.voltages
+    return circuit, op
+
+
+def full_load_margin(circuit, op):
+    """The least VDS - VDSsat at the full-load bias, recorded and never refused: the cells are sized
+    for the light-load bias."""
+    name, margin = least(saturation(circuit, op))
+    entry = {"device": name, "margin_v": round(margin, 4) if math.isfinite(margin) else None,
+             "reversed": not math.isfinite(margin)}
+    entry["below_limit"] = entry["reversed"] or margin < SATURATION_MARGIN
+    return entry
+
+
+# IMPEDANCE AT A FREQUENCY
+
+def gate_loaded(circuit, op, tables):
+    """The bench circuit with the gate of MP on OUT, as the bench loads it. Drain, source and bulk of
+    the load sit on VIN, so only its gate capacitance enters the admittance matrix."""
+    load = Mos("XLOAD", PMOS, "VIN", "OUT", "VIN", "VIN", GATE_LOAD["w_um"], GATE_LOAD["l_um"], GATE_LOAD["ng"])
+    table = tables["pmos"]
+    vsg = op["VIN"] - op["OUT"]
+    # The load sits at VDS = 0, below the table's first VDS, so the capacitances are read there instead.
+    values = table.at(load.w_um, load.l_um, vsg, float(table.vds[0]), 0.0)
+    devices = dict(op.devices, XLOAD={"vgs": vsg, "vds": 0.0, "vsb": 0.0, "reversed": False, **values})
+    return Circuit(circuit.devices + [load], circuit.fixed, circuit.sources), OperatingPoint(op.voltages, devices)
+
+
+def zout(circuit, op, tables, frequency):
+    """|Z| at OUT at one frequency, device capacitances and the gate load included."""
+    loaded, loaded_op = gate_loaded(circuit, op, tables)
+    value = abs(complex(loaded.impedance(loaded_op, "OUT", frequency, with_caps=True)))
+    if not (math.isfinite(value) and value > 0):
+        raise BufferError(f"the small-signal model gives |Z| = {value:.4g} ohm at {frequency:.4g} Hz")
+    return value

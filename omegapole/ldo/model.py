@@ -6,8 +6,6 @@ import numpy as np
 from omegapole.gmid import GmidError
 from omegapole.ldo.circuit import MODELS, Circuit, Mos, stamps
 
-FOLLOWER_MODEL = ("M3",)
-
 
 class ModelError(Exception):
     pass

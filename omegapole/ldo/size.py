@@ -18,8 +18,9 @@ def corner_tables(corner, root):
 
 
 def check_corners(cell, devices, conditions, sizer, chip, table_root):
-    predictions, margins = {}, {}
+    predictions, margins, full_load_margins = {}, {}, {}
     units = sizer.units()
+    regulator = conditions["regulator"]
     for corner in chip.corners:
         tables = corner_tables(corner, table_root)
         try:
@@ -31,13 +32,43 @@ def check_corners(cell, devices, conditions, sizer, chip, table_root):
             name, margin = buffer.check_saturation(buffer.saturation(circuit, op), f"{cell} at {corner.name}")
         except buffer.BufferError as error:
             raise SizingError(str(error)) from None
-        predictions[corner.name] = buffer.predict(cell, circuit, op)
-        predictions[corner.name]["nodes_v"] = {node: round(op[node], 4) for node in circuit.nodes}
+        figures = buffer.predict(cell, circuit, op)
+        figures["nodes_v"] = {node: round(op[node], 4) for node in circuit.nodes}
         margins[corner.name] = {"device": name, "margin_v": round(margin, 4)}
-    return predictions, margins
+
+        # full-load bias
+        try:
+            heavy_circuit, heavy_op = buffer.solve_full_load(devices, conditions, units, sizer.choices.mirror_l_um,
+                                                             chip.ibias, corner.vin, tables, op)
+            heavy = buffer.predict(cell, heavy_circuit, heavy_op)
+            figures |= {"rout_eq_heavy_ohm": heavy["rout_eq_ohm"], "rout_full_heavy_ohm": heavy["rout_full_ohm"],
+                        "zout_fc_light_ohm": buffer.zout(circuit, op, tables, regulator["crossover_light_hz"]),
+                        "zout_fc_heavy_ohm": buffer.zout(heavy_circuit, heavy_op, tables,
+                                                         regulator["crossover_heavy_hz"])}
+        except (CircuitError, gmid.GmidError, buffer.BufferError) as error:
+            raise SizingError(f"{cell} at {corner.name}, full-load bias: {error}") from None
+        figures["nodes_heavy_v"] = {node: round(heavy_op[node], 4) for node in heavy_circuit.nodes}
+        predictions[corner.name] = figures
+        full_load_margins[corner.name] = buffer.full_load_margin(heavy_circuit, heavy_op)
+    return predictions, margins, full_load_margins
 
 
-def size_buffers(chip, chip_path, table_root="build/gmid", out_dir="sizing"):
+def size_buffers(chip, chip_path, table_root="build/gmid", out_dir="sizing", block_path="sizing/ldo.json", log=print):
+    # The full-load bias and the crossovers come from the regulator's report, which 'omegapole size' writes
+    # before the buffers.
+    try:
+        block = json.loads(Path(block_path).read_text())
+    except FileNotFoundError:
+        raise SizingError(f"regulator report {block_path} not found: the full-load bias of the buffer benches "
+                          f"comes from it") from None
+    except json.JSONDecodeError as error:
+        raise SizingError(f"regulator report {block_path} is not JSON: {error}") from None
+    try:
+        regulator = buffer.regulator_figures(block, chip.ibias, (chip.iload_min, chip.iload_max))
+    except buffer.BufferError as error:
+        raise SizingError(f"{block_path}: {error}") from None
+    regulator["source"] = f"{Path(block_path).as_posix()} at tt"
+
     typical = chip.corner("tt")
     sizer = buffer.Sizer(chip, corner_tables(typical, table_root))
     written = []
@@ -46,7 +77,12 @@ def size_buffers(chip, chip_path, table_root="build/gmid", out_dir="sizing"):
             devices, conditions = build()
         except (CircuitError, gmid.GmidError, buffer.BufferError) as error:
             raise SizingError(f"{cell}: {error}") from None
-        predictions, margins = check_corners(cell, devices, conditions, sizer, chip, table_root)
+        conditions = dict(conditions, regulator=regulator)
+        predictions, margins, full_load_margins = check_corners(cell, devices, conditions, sizer, chip, table_root)
+        for corner, entry in full_load_margins.items():
+            if entry["below_limit"]:
+                state = "reversed" if entry["reversed"] else f"at VDS - VDSsat = {entry['margin_v'] * 1e3:.0f} mV"
+                log(f"{cell} at {corner}, full-load bias: {entry['device']} is {state} (recorded, not refused)")
         wn, wp = sizer.units()
         report = {
             "generator": f"omegapole size {chip_path} (omegapole.ldo.size); do not edit",
@@ -60,6 +96,8 @@ def size_buffers(chip, chip_path, table_root="build/gmid", out_dir="sizing"):
                       "gate_load": buffer.GATE_LOAD},
             "predictions": predictions,
             "saturation": margins,
+            # the cells are sized at the light-load bias; these margins are recorded and gate nothing
+            "saturation_full_load": full_load_margins,
         }
         path = Path(out_dir) / f"{cell}.json"
         path.parent.mkdir(parents=True, exist_ok=True)
