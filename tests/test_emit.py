@@ -1,6 +1,7 @@
 import json
 import math
 import re
+import subprocess
 
 import pytest
 
@@ -129,3 +130,177 @@ def test_sizing_file_without_devices_fails(tmp_path):
     broken.write_text('{"cell": "ldo_essf", "ports": ["VIN"]}')
     with pytest.raises(KeyError):
         spice.write_cell(broken, tmp_path)
+
+
+# REGULATOR TRANSIENT BENCHES
+SCALE = {"n": 1e-9, "u": 1e-6}
+BENCH_LINES = ("VSS vss 0 0", "VREF vref 0 0.6", "IBIAS vin ibias 5e-06", bench.DUT,
+               "VJMAIN vg vg_drv 0", "VJESSF x x_drv 0", "VJEA vmir ea_drv 0")
+FIGURES = {"load_step": ["iq_ua", "undershoot_mv", "overshoot_mv", "vmir_dev_mv"],
+           "line_step": ["dev_mv"],
+           "startup": ["vout_settled_v", "vout_peak_v", "vout_settled_v", "vout_peak_v"]}
+
+
+def _seconds(word):
+    return float(word[:-1]) * SCALE[word[-1]] if word[-1] in SCALE else float(word)
+
+
+def _pwl(line):
+    words = line[line.index("pwl(") + 4:line.index(")")].split()
+    return [_seconds(word) for word in words[::2]], words[1::2]
+
+
+def _trans(lines):
+    """(TSTEP, TSTOP, TSTART, TMAX) of every tran line."""
+    return [tuple(_seconds(word) for word in line.split()[1:]) for line in lines if line.startswith("tran ")]
+
+
+def _ldo_deck(name):
+    return bench.ldo_deck(_sizing("ldo"), "sizing/ldo.json", name)
+
+
+@pytest.mark.parametrize("name", ["load_step", "line_step", "startup"])
+def test_transient_bench_has_a_title_line_and_the_regulator_bench_lines(name):
+    deck = _ldo_deck(name)
+    lines = deck.splitlines()
+    assert lines[0] == f"* {bench.LDO_TITLES[name]}"
+    for line in BENCH_LINES:
+        assert lines.count(line) == 1, line
+    assert ".options method=gear" in lines
+    assert any(line.startswith(".nodeset ") for line in lines) is (name != "startup")
+    assert not any(line.startswith((".tran", ".meas")) for line in lines)
+    assert lines[-2:] == [".endc", ".end"]
+    assert (ROOT / "benches" / f"{name}.sp").read_text() == deck
+
+
+@pytest.mark.parametrize("name", ["load_step", "line_step", "startup"])
+def test_transient_bench_prints_exactly_its_figures(name):
+    lines = _ldo_deck(name).splitlines()
+    printed = [line.split()[1] for line in lines if line.startswith("print ")]
+    printed += [line.split()[2] for line in lines if line.startswith("meas ")]
+    assert sorted(printed) == sorted(FIGURES[name])
+    # helper vectors are only let, so they reach the log under no name
+    assert not any(line.startswith(("echo", "wrdata")) for line in lines)
+
+
+def test_load_step_edges_and_time_budget():
+    lines = _ldo_deck("load_step").splitlines()
+    times, loads = _pwl(next(line for line in lines if line.startswith("ILOAD ")))
+    assert [float(load) for load in loads] == [1e-4, 1e-4, 5e-3, 5e-3, 1e-4, 1e-4]
+    assert times == pytest.approx([0, 2e-6, 2.1e-6, 12.1e-6, 12.2e-6, 22.2e-6], abs=1e-15)
+    (step, stop, start, largest), = _trans(lines)
+    assert stop == pytest.approx(times[-1]) and start == 0
+    assert largest == pytest.approx(1e-9)
+    assert "let rise = vecmax(point * (time le 2u))" in lines
+    assert "let fall = vecmax(point * (time le 12.1u))" in lines
+
+
+def test_line_step_edges_and_time_budget():
+    sizing = _sizing("ldo")
+    light, heavy = sizing["bench"]["loads_a"][0], sizing["bench"]["loads_a"][-1]
+    lines = _ldo_deck("line_step").splitlines()
+    supply = next(line for line in lines if line.startswith("VIN "))
+    assert "{vdd}" not in supply
+    times, volts = _pwl(supply)
+    assert [float(volt) for volt in volts] == [3.0, 3.0, 3.6, 3.6, 3.0, 3.0]
+    assert times == pytest.approx([0, 2e-6, 3e-6, 13e-6, 14e-6, 24e-6], abs=1e-15)
+    runs = _trans(lines)
+    assert len(runs) == 2
+    for step, stop, start, largest in runs:
+        assert stop == pytest.approx(times[-1]) and largest == pytest.approx(10e-9)
+    assert [line for line in lines if line.startswith("alter ")] == \
+        [f"alter iload dc = {light:g}", f"alter iload dc = {heavy:g}"]
+
+
+def test_startup_ramp_loads_and_time_budget():
+    lines = _ldo_deck("startup").splitlines()
+    assert "VIN vin 0 pwl(0 0 10u {vdd})" in lines
+    assert not any(line.startswith("ILOAD") for line in lines)
+    assert [line for line in lines if line.startswith("alter ")] == ["alter rload = 12000", "alter rload = 240"]
+    runs = _trans(lines)
+    assert len(runs) == 2
+    for step, stop, start, largest in runs:
+        assert stop > 50e-6 and largest == pytest.approx(20e-9)
+    assert lines.count("meas tran vout_settled_v find v(vout) at=50u") == 2
+
+
+# A stand-in for ldo with VOUT and VMIR drawn by PWL sources, so that the figures of each deck can be
+# worked out from the corners. VIN carries the load through FMIR, 5 uA of IBIAS and 33 uA of RQ. The
+# deviation of VOUT from 1.2 V is scaled by 1 + gain x |load|, so that either load end can be the worse.
+STAND_IN = """.subckt ldo vin vss vout vref ibias vg_drv vg x_drv x ea_drv vmir
+VWAVE wave vss pwl({vout})
+VMIRW vmir vss pwl({vmir})
+VLS vout sense_out 0
+HSENSE sense vss VLS 1
+{series}
+BOUT drive vss v = 1.2 + (v(wave) - 1.2) * (1 + {gain:g} * abs(v(sense)))
+FMIR vin vss VLS -1
+RQ vin vss 100k
+RB ibias vss 100k
+{nodesets}
+.ends"""
+NODES = ("fb", "va2", "vbuf", "vls", "vset", "va1")
+
+
+def _corners(points):
+    return " ".join(f"{time:g} {value:g}" for time, value in points)
+
+
+def _run_stand_in(tmp_path, name, vout, vmir=((0, 1.2),), gain=0.0, series_ohm=0.0):
+    series = f"RS sense_out drive {series_ohm:g}" if series_ohm else "VSHORT sense_out drive 0"
+    cell = STAND_IN.format(vout=_corners(vout), vmir=_corners(vmir), series=series, gain=gain,
+                           nodesets="\n".join(f"RN{node} {node} vss 1k" for node in NODES))
+    lines = _ldo_deck(name).splitlines()
+    (tmp_path / "deck.sp").write_text("\n".join([lines[0], ".param vdd=3.3", cell, *lines[1:]]))
+    done = subprocess.run([simulator.ngspice(), "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert not re.search(r"(?im)^\s*error|aborted|too small", done.stdout + done.stderr)
+    figures = {}
+    for found, value in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", done.stdout):
+        figures.setdefault(found, []).append(float(value))
+    return figures
+
+
+REST_EXCURSION = [(0, 1.2), (0.5e-6, 1.1), (1e-6, 1.3), (1.5e-6, 1.2)]
+
+
+@pytest.mark.parametrize("vout, vmir, undershoot, overshoot, vmir_dev", [
+    # rise edge has the deeper drop, fall edge the higher rise; the second edge starts from 1.19 V
+    ([(2e-6, 1.2), (2.5e-6, 1.17), (4e-6, 1.205), (8e-6, 1.19), (12.1e-6, 1.19), (12.5e-6, 1.21),
+      (14e-6, 1.18), (22.2e-6, 1.19)],
+     [(2e-6, 1.2), (3e-6, 1.3), (12.1e-6, 1.2), (13e-6, 1.15), (22.2e-6, 1.2)], 30, 20, 100),
+    # the other way round
+    ([(2e-6, 1.2), (2.5e-6, 1.19), (4e-6, 1.225), (8e-6, 1.21), (12.1e-6, 1.21), (12.5e-6, 1.225),
+      (14e-6, 1.165), (22.2e-6, 1.2)],
+     [(2e-6, 1.2), (3e-6, 1.17), (12.1e-6, 1.2), (13e-6, 1.32), (22.2e-6, 1.2)], 45, 25, 120),
+])
+def test_load_step_figures_on_a_stand_in(tmp_path, vout, vmir, undershoot, overshoot, vmir_dev):
+    # the excursions during the rest come before the first edge and must not count
+    figures = _run_stand_in(tmp_path, "load_step", REST_EXCURSION + vout,
+                            [(0, 1.2), (1e-6, 0.9), (1.5e-6, 1.2)] + vmir)
+    assert figures["undershoot_mv"] == [pytest.approx(undershoot, rel=1e-6)]
+    assert figures["overshoot_mv"] == [pytest.approx(overshoot, rel=1e-6)]
+    assert figures["vmir_dev_mv"] == [pytest.approx(vmir_dev, rel=1e-6)]
+    assert figures["iq_ua"] == [pytest.approx(38.0, rel=1e-6)]
+
+
+@pytest.mark.parametrize("vout, gain, dev_mv", [
+    # 10 mV above at the rise edge and 4 mV below at the fall edge, heavy load scaled 6 times
+    ([(2e-6, 1.2), (2.5e-6, 1.21), (3e-6, 1.2), (13e-6, 1.2), (13.5e-6, 1.196), (24e-6, 1.2)], 1000, 60),
+    # the same, with the light load the worse (0.981 against 0.05)
+    ([(2e-6, 1.2), (2.5e-6, 1.21), (3e-6, 1.2), (13e-6, 1.2), (13.5e-6, 1.196), (24e-6, 1.2)], -190, 9.81),
+    # the fall edge the worse, 14 mV below
+    ([(2e-6, 1.2), (2.5e-6, 1.21), (3e-6, 1.2), (13e-6, 1.2), (13.5e-6, 1.186), (24e-6, 1.2)], 1000, 84),
+])
+def test_line_step_takes_the_worst_edge_and_load_on_a_stand_in(tmp_path, vout, gain, dev_mv):
+    figures = _run_stand_in(tmp_path, "line_step", REST_EXCURSION + vout, gain=gain)
+    assert figures["dev_mv"] == [pytest.approx(dev_mv, rel=1e-6)]
+
+
+def test_startup_figures_for_each_load_on_a_stand_in(tmp_path):
+    # 1 ohm in series, so that VOUT = wave x RLOAD / (RLOAD + 1) tells the loads apart
+    vout = [(0, 0), (10e-6, 1.0), (12e-6, 1.5), (20e-6, 1.22), (50e-6, 1.21), (52e-6, 1.21)]
+    figures = _run_stand_in(tmp_path, "startup", vout, series_ohm=1.0)
+    shares = [ohm / (ohm + 1) for ohm in (12e3, 240.0)]
+    assert figures["vout_settled_v"] == [pytest.approx(1.21 * share, rel=1e-6) for share in shares]
+    assert figures["vout_peak_v"] == [pytest.approx(1.5 * share, rel=1e-6) for share in shares]

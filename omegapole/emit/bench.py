@@ -101,9 +101,28 @@ LDO_TITLES = {
     "psr": "Regulator supply rejection at both load ends",
     "iq": "Regulator quiescent and full-load ground current",
     "noise": "Regulator output noise from 10 Hz to 100 kHz at both load ends",
+    "load_step": "Regulator load step from 0.1 to 5 mA and back with 100 ns edges",
+    "line_step": "Regulator line step from 3.0 to 3.6 V and back with 1 us edges at both load ends",
+    "startup": "Regulator start-up from a 10 us ramp of VIN into both load ends",
 }
 PROBES = (("main", "vg_drv", "vg"), ("essf", "x_drv", "x"), ("ea", "ea_drv", "vmir"))
 DUT = "XDUT vin vss vout vref ibias vg_drv vg x_drv x ea_drv vmir ldo"
+
+# TRANSIENT TIMING
+REST_S = 2e-6                     # before the first edge
+HOLD_S = 10e-6                    # at each level after an edge
+LOAD_EDGE_S = 100e-9
+LOAD_MAX_STEP_S = 1e-9           # at 3 ns and above ngspice stops on a time step too small while VOUT rings
+LINE_EDGE_S = 1e-6
+LINE_MAX_STEP_S = 10e-9
+LINE_V = (3.0, 3.6)
+STARTUP_RAMP_S = 10e-6
+STARTUP_READ_S = 50e-6            # 40 us after the end of the ramp
+STARTUP_STOP_S = 52e-6
+STARTUP_MAX_STEP_S = 20e-9
+STARTUP_LOADS_OHM = (12e3, 240.0)
+TRAN_OPTIONS = ("* gear integration, because with trap ngspice stops on a time step too small while VOUT rings",
+                ".options method=gear")
 
 
 def _nodesets(sizing):
@@ -116,6 +135,104 @@ def _nodesets(sizing):
     return ".nodeset " + " ".join(parts)
 
 
+def _time(seconds):
+    return f"{seconds * 1e9:.6g}n" if seconds < 1e-6 else f"{seconds * 1e6:.6g}u"
+
+
+def _pwl(points):
+    words = []
+    for time, value in points:
+        words += [_time(time) if time else "0", value if isinstance(value, str) else f"{value:g}"]
+    return f"pwl({' '.join(words)})"
+
+
+def _steps(low, high, edge):
+    """Corners of a rest at low, an edge up to high, a hold, an edge back and a hold, with the edge starts."""
+    rise = REST_S
+    fall = rise + edge + HOLD_S
+    stop = fall + edge + HOLD_S
+    points = [(0, low), (rise, low), (rise + edge, high), (fall, high), (fall + edge, low), (stop, low)]
+    return points, (rise, fall), stop
+
+
+def _supply(name):
+    if name == "line_step":
+        points, _, _ = _steps(*LINE_V, LINE_EDGE_S)
+        return ["* VIN is the step itself, so the corner's vdd sets only the nodesets in this bench",
+                f"VIN vin 0 {_pwl(points)}"]
+    if name == "startup":
+        return [f"VIN vin 0 {_pwl([(0, 0), (STARTUP_RAMP_S, '{vdd}')])}"]
+    return ["VIN vin 0 dc {vdd}" + (" ac 1" if name in ("psr", "noise") else "")]
+
+
+def _load(name, light, heavy):
+    if name == "load_step":
+        points, _, _ = _steps(light, heavy, LOAD_EDGE_S)
+        return ["* Each level is held for 10 us, 25 time constants of the outer loop at its lowest crossover",
+                "* (0.4 MHz), so VOUT has settled before the next edge.",
+                f"ILOAD vout 0 {_pwl(points)}"]
+    if name == "startup":
+        return ["* resistors, because a current source cannot start from 0 V",
+                f"RLOAD vout 0 {STARTUP_LOADS_OHM[0]:g}"]
+    return [f"ILOAD vout 0 {light:g}"]
+
+
+def _larger(first, second):
+    # the control language has no two-argument max
+    return f"({first} + {second} + abs({first} - {second})) / 2"
+
+
+def _edge_points(edges):
+    """Index of the last time point at or before each edge; the PWL corners put a point on every edge."""
+    lines = ["let point = vector(length(time))", "let last = length(time) - 1"]
+    return lines + [f"let {label} = vecmax(point * (time le {_time(time)}))" for label, time in edges]
+
+
+def _load_step_runs(light, heavy):
+    _, (rise, fall), stop = _steps(light, heavy, LOAD_EDGE_S)
+    windows = (("rise", "rise, fall"), ("fall", "fall, last"))
+    lines = [f"tran 1n {_time(stop)} 0 {_time(LOAD_MAX_STEP_S)}", *_edge_points((("rise", rise), ("fall", fall))), ""]
+    lines += ["* REST AT THE LIGHT LOAD",
+              f"let iq_ua = -i(vin)[rise] * 1e6 - {light * 1e6:g}", "print iq_ua", ""]
+    lines.append("* VOUT AND VMIR AGAINST THEIR VALUES AT EACH EDGE")
+    for edge, span in windows:
+        lines += [f"let drop_{edge} = v(vout)[{edge}] - vecmin(v(vout)[{span}])",
+                  f"let rise_{edge} = vecmax(v(vout)[{span}]) - v(vout)[{edge}]",
+                  f"let vmir_{edge} = vecmax(abs(v(vmir)[{span}] - v(vmir)[{edge}]))"]
+    lines += [f"let undershoot_mv = {_larger('drop_rise', 'drop_fall')} * 1000", "print undershoot_mv",
+              f"let overshoot_mv = {_larger('rise_rise', 'rise_fall')} * 1000", "print overshoot_mv",
+              f"let vmir_dev_mv = {_larger('vmir_rise', 'vmir_fall')} * 1000", "print vmir_dev_mv"]
+    return lines
+
+
+def _line_step_runs(light, heavy):
+    _, (rise, fall), stop = _steps(*LINE_V, LINE_EDGE_S)
+    lines = []
+    for label, load in (("LIGHT", light), ("FULL", heavy)):
+        lines += [f"* {label} LOAD", f"alter iload dc = {load:g}",
+                  f"tran 1n {_time(stop)} 0 {_time(LINE_MAX_STEP_S)}",
+                  *_edge_points((("rise", rise), ("fall", fall))),
+                  "let dev_rise = vecmax(abs(v(vout)[rise, fall] - v(vout)[rise]))",
+                  "let dev_fall = vecmax(abs(v(vout)[fall, last] - v(vout)[fall]))",
+                  f"let dev = {_larger('dev_rise', 'dev_fall')}", ""]
+    # each run leaves its own plot, tran1 and tran2
+    lines += [f"let dev_mv = {_larger('tran1.dev', 'tran2.dev')} * 1000", "print dev_mv"]
+    return lines
+
+
+def _startup_runs(light, heavy):
+    lines = []
+    for label, ohm in zip(("LIGHT", "FULL"), STARTUP_LOADS_OHM):
+        lines += [f"* {label} LOAD", f"alter rload = {ohm:g}",
+                  f"tran 1n {_time(STARTUP_STOP_S)} 0 {_time(STARTUP_MAX_STEP_S)}",
+                  f"meas tran vout_settled_v find v(vout) at={_time(STARTUP_READ_S)}",
+                  "meas tran vout_peak_v max v(vout)", ""]
+    return lines[:-1]
+
+
+TRANSIENT = {"load_step": _load_step_runs, "line_step": _line_step_runs, "startup": _startup_runs}
+
+
 def ldo_deck(sizing, source, name):
     bench = sizing["bench"]
     loads = bench["loads_a"]
@@ -125,11 +242,11 @@ def ldo_deck(sizing, source, name):
         f"* written by 'omegapole emit' from {source}; do not edit",
         "",
         "* SUPPLY, REFERENCE AND LOAD",
-        "VIN vin 0 dc {vdd}" + (" ac 1" if name in ("psr", "noise") else ""),
+        *_supply(name),
         "VSS vss 0 0",
         f"VREF vref 0 {bench['vref_v']:g}",
         f"IBIAS vin ibias {bench['ibias_a']:g}",
-        f"ILOAD vout 0 {light:g}",
+        *_load(name, light, heavy),
         "",
         "* DEVICE UNDER TEST",
         DUT,
@@ -142,14 +259,14 @@ def ldo_deck(sizing, source, name):
     else:
         lines += ["* the three probe breaks, closed outside the loop bench",
                   "VJMAIN vg vg_drv 0", "VJESSF x x_drv 0", "VJEA vmir ea_drv 0"]
-    lines += [
-        "",
-        "* Newton from the nodesets, then source stepping; gmin stepping fails on this block",
-        OPTIONS,
-        _nodesets(sizing),
-        "",
-        ".control",
-    ]
+    if name == "startup":
+        lines += ["", "* VIN starts from 0 V, so the run has no nodesets", OPTIONS]
+    else:
+        lines += ["", "* Newton from the nodesets, then source stepping; gmin stepping fails on this block",
+                  OPTIONS, _nodesets(sizing)]
+    if name in TRANSIENT:
+        lines += TRAN_OPTIONS
+    lines += ["", ".control"]
     if name == "dc":
         dc_loads = (1e-4, 1e-3, 2e-3, 5e-3)
         for index, load in enumerate(dc_loads, 1):
@@ -175,6 +292,8 @@ def ldo_deck(sizing, source, name):
     elif name == "loop":
         from omegapole.emit import probe
         lines += probe.tian_control([loop for loop, _, _ in PROBES], loads, "ILOAD")
+    elif name in TRANSIENT:
+        lines += TRANSIENT[name](light, heavy)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 

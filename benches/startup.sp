@@ -1,0 +1,37 @@
+* Regulator start-up from a 10 us ramp of VIN into both load ends
+* written by 'omegapole emit' from sizing/ldo.json; do not edit
+
+* SUPPLY, REFERENCE AND LOAD
+VIN vin 0 pwl(0 0 10u {vdd})
+VSS vss 0 0
+VREF vref 0 0.6
+IBIAS vin ibias 5e-06
+* resistors, because a current source cannot start from 0 V
+RLOAD vout 0 12000
+
+* DEVICE UNDER TEST
+XDUT vin vss vout vref ibias vg_drv vg x_drv x ea_drv vmir ldo
+* the three probe breaks, closed outside the loop bench
+VJMAIN vg vg_drv 0
+VJESSF x x_drv 0
+VJEA vmir ea_drv 0
+
+* VIN starts from 0 V, so the run has no nodesets
+.options rshunt=1e12 gminsteps=0
+* gear integration, because with trap ngspice stops on a time step too small while VOUT rings
+.options method=gear
+
+.control
+* LIGHT LOAD
+alter rload = 12000
+tran 1n 52u 0 20n
+meas tran vout_settled_v find v(vout) at=50u
+meas tran vout_peak_v max v(vout)
+
+* FULL LOAD
+alter rload = 240
+tran 1n 52u 0 20n
+meas tran vout_settled_v find v(vout) at=50u
+meas tran vout_peak_v max v(vout)
+.endc
+.end
