@@ -57,6 +57,11 @@ XCA20 VA2 VR cap_cmim w=72.975u l=72.975u
 XCA21 VA2 VR cap_cmim w=72.975u l=72.975u
 XMRD VR VR VIN VIN sg13_hv_pmos w=80u l=0.4u ng=16
 XMNRD VR NSF VSS VSS sg13_hv_nmos w=9.75u l=1u ng=3
+XMRDR VRR VRR VIN VIN sg13_hv_pmos w=25u l=0.4u ng=5
+XMNRDR VRR NSF VSS VSS sg13_hv_nmos w=3.25u l=1u ng=1
+XMCA VR VR VRT VSS sg13_hv_nmos w=5u l=1u ng=1
+XMCB VIN VRR VRT VSS sg13_hv_nmos w=40u l=1u ng=8
+XMCT VRT NSF VSS VSS sg13_hv_nmos w=6.5u l=1u ng=2
 XM1R VSET VSET VMIR VMIR sg13_hv_pmos w=60u l=0.4u ng=12
 XMN1R VSET NBIAS VSS VSS sg13_hv_nmos w=3.25u l=1u ng=1
 XMPF VMIR PBIAS VIN VIN sg13_hv_pmos w=11.25u l=1u ng=3
@@ -79,7 +84,7 @@ XMEA1 EAD VREF EAT EAT sg13_hv_pmos w=20u l=2u ng=4
 XMEA2 EAO FB EAT EAT sg13_hv_pmos w=20u l=2u ng=4
 XMEAN1 EAD EAD VSS VSS sg13_hv_nmos w=4u l=2u ng=1
 XMEAN2 EAO EAD VSS VSS sg13_hv_nmos w=4u l=2u ng=1
-XCC EAO VSS cap_cmim w=44.67u l=44.67u
+XCC EAO VSS cap_cmim w=72.975u l=72.975u
 XMEAF VSS EAO EA_DRV EA_DRV sg13_hv_pmos w=10u l=0.6u ng=2
 XMEAFT EA_DRV PB0 VIN VIN sg13_hv_pmos w=11.25u l=1u ng=3
 XC1 VMIR VSS cap_cmim w=36.46u l=36.46u

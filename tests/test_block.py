@@ -55,6 +55,36 @@ def test_no_multiplier_on_our_own_subcircuits(report):
     assert ".subckt ldo VIN VSS VOUT VREF IBIAS VG_DRV VG X_DRV X EA_DRV VMIR" in text
 
 
+def _top(report):
+    return {device["name"]: device for device in report["cells"][-1]["devices"]}
+
+
+def test_vr_clamp_is_drawn_from_the_choices(report):
+    choices = block.Choices()
+    top = _top(report)
+    pins = lambda name: tuple(top[name]["pins"][pin] for pin in "dgsb")
+    assert pins("MRDR") == ("VRR", "VRR", "VIN", "VIN") and top["MRDR"]["ng"] == 5  # MRD's density on one unit
+    assert pins("MNRDR") == ("VRR", "NSF", "VSS", "VSS")
+    assert top["MNRDR"]["w_um"] == pytest.approx(3.25 * choices.clamp_replica_units)
+    assert pins("MCA") == ("VR", "VR", "VRT", "VSS") and top["MCA"]["w_um"] == 5.0
+    assert pins("MCB") == ("VIN", "VRR", "VRT", "VSS")
+    assert top["MCB"]["ng"] == choices.clamp_pair_fingers and top["MCB"]["w_um"] == 5.0 * choices.clamp_pair_fingers
+    assert pins("MCT") == ("VRT", "NSF", "VSS", "VSS")
+    assert top["MCT"]["w_um"] == pytest.approx(3.25 * choices.clamp_tail_units)
+    assert top["CC"]["pf"] == choices.ea_comp_pf == 8.0
+
+
+def test_without_the_vr_clamp_only_ca2_mrd_and_mnrd_touch_vr(chip):
+    import dataclasses
+    choices = dataclasses.replace(block.Choices(), vr_clamp=False)
+    design = block.Block(chip, (3.25, 11.25), 1.0, choices)
+    top = _top(size.block_report(chip, "chips/uc1.toml", design))
+    assert not {"MRDR", "MNRDR", "MCA", "MCB", "MCT"} & set(top)
+    nets = lambda pins: pins.values() if isinstance(pins, dict) else pins
+    on_vr = sorted(name for name, device in top.items() if "VR" in nets(device["pins"]))
+    assert on_vr == ["CA20", "CA21", "MNRD", "MRD"]
+
+
 def test_every_mos_has_a_path_into_the_bench(report):
     paths = dict((name, path) for name, path, _ in size.mos_paths(report))
     assert paths["xpass/MP"] == "n.xdut.xpass.xmp.nsg13_hv_pmos"

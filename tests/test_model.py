@@ -214,3 +214,40 @@ def test_benchmark_refuses_a_garbled_loop_file(tmp_path):
     result = spice.Result(tmp_path, "", {path.name: path})
     with pytest.raises(spice.SpiceError, match="cannot parse"):
         benchmark.read_loops(result)
+
+
+# FALL OF VMIR OVER THE LOAD EDGE
+
+def _vmir_case(m1r_ua, mpf_ua, c1_pf=2.0):
+    """A report with only what vmir_drop reads, and currents given per load end."""
+    devices = [{"name": "M1R"}, {"name": "MPF"}]
+    if c1_pf is not None:
+        devices.append({"name": "C1", "model": "cap_cmim", "pf": c1_pf})
+    points = [{"nodes_v": {"end": end}} for end in (0, 1)]
+    currents = {("M1R", end): m1r_ua[end] * 1e-6 for end in (0, 1)} | {("MPF", end): mpf_ua[end] * 1e-6 for end in (0, 1)}
+    return {"cells": [{"name": "ldo", "devices": devices}]}, points, currents
+
+
+@pytest.mark.parametrize("m1r, mpf, expected_mv", [
+    ((3.0, 40.0), (3.0, 39.0), 50.0),         # M1R outgrows its feed by 1 uA: 1 uA x 100 ns / 2 pF
+    ((3.0, 39.0), (3.0, 40.0), -50.0),        # the feed outgrows M1R: VMIR rises
+    ((2.0, 2.0), (1.0, 1.0), 0.0),            # a constant imbalance is the EA's at both ends
+])
+def test_vmir_drop_against_a_hand_figure_in_both_senses(monkeypatch, m1r, mpf, expected_mv):
+    report, points, currents = _vmir_case(m1r, mpf)
+    monkeypatch.setattr(model, "_small_signal", lambda device, nodes, tables: {"id": currents[(device["name"], nodes["end"])]})
+    assert model.vmir_drop(report, points[0], points[1], None) * 1e3 == pytest.approx(expected_mv, abs=1e-9)
+
+
+def test_vmir_drop_without_c1_fails(monkeypatch):
+    report, points, currents = _vmir_case((3.0, 40.0), (3.0, 39.0), c1_pf=None)
+    monkeypatch.setattr(model, "_small_signal", lambda device, nodes, tables: {"id": currents[(device["name"], nodes["end"])]})
+    with pytest.raises(model.ModelError, match="C1"):
+        model.vmir_drop(report, points[0], points[1], None)
+
+
+def test_committed_estimate_is_the_static_error_plus_the_fall_of_vmir():
+    report = json.loads((ROOT / "sizing" / "ldo.json").read_text())
+    for corner, figures in report["predictions"].items():
+        total = figures["undershoot_static_mv"] + figures["vmir_drop_mv"]
+        assert figures["undershoot_estimate_mv"] == pytest.approx(total, abs=0.02), corner

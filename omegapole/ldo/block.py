@@ -109,6 +109,10 @@ class Choices:
     m2_fingers: int = 3               # M2, 5 um fingers, L = 0.45 um; M2R is a third of it
     ra2_fingers: int = 16             # MRD, 5 um fingers, L = 0.4 um
     ra2_coupling_pf: float = 16.0     # CA2
+    vr_clamp: bool = True             # the pair that pulls VR down to its rest level
+    clamp_replica_units: int = 1      # MNRDR, the replica of MNRD that sets VRR through MRDR
+    clamp_pair_fingers: int = 8       # MCB against the single finger of MCA, 5 um fingers, L = 1 um
+    clamp_tail_units: int = 2         # MCT, the most the clamp takes from VR, in units of the sense current
     vb1_foot_fingers: int = 8         # MBS1, 5 um fingers, L = 1 um
     m3_fingers: int = 4               # M3, 5 um fingers, L = 0.45 um
     level_shift: bool = True          # RLS and its current between VBUF and the E-SSF input
@@ -123,7 +127,7 @@ class Choices:
     ea_load_w_um: float = 4.0         # MEAN1, MEAN2, L = 2 um
     ea_tail_share: float = 0.8        # MEAT as a fraction of a PMOS unit
     ea_follower_w_um: float = 10.0    # MEAF, L = 0.6 um, 2 fingers
-    ea_comp_pf: float = 3.0           # CC
+    ea_comp_pf: float = 8.0           # CC, slow enough that the EA does not wind VMIR up on a load release
     c1_pf: float = 2.0                # C1 on VMIR
     # E-SSF
     essf_top_units: int = 10          # MT
@@ -157,6 +161,21 @@ class Block:
         return self._mos(name, model, pins, finger_um * fingers, l_um, fingers)
 
     # CELLS
+
+    def clamp_devices(self):
+        # MRD only sources current, and after a large swing of VA2 the charge left on CA2 holds VR above
+        # its rest level with MRD off, which leaves VA2 unloaded. MCA pulls VR back once it rises above the
+        # replica level VRR. Its current is capped by the tail because a stronger pull holds VR down while
+        # VA2 must rise on a falling load edge, and the loop then falls into a slow limit cycle.
+        c, u, f = self.choices, self._unit, self._fingers
+        replica_fingers = round(c.ra2_fingers * c.clamp_replica_units / c.gain_load_units)
+        return [
+            f("MRDR", PMOS, ("VRR", "VRR", "VIN", "VIN"), replica_fingers, 0.4),
+            u("MNRDR", NMOS, ("VRR", "NSF", "VSS", "VSS"), c.clamp_replica_units),
+            f("MCA", NMOS, ("VR", "VR", "VRT", "VSS"), 1, 1.0),
+            f("MCB", NMOS, ("VIN", "VRR", "VRT", "VSS"), c.clamp_pair_fingers, 1.0),
+            u("MCT", NMOS, ("VRT", "NSF", "VSS", "VSS"), c.clamp_tail_units),
+        ]
 
     def essf(self):
         c, u = self.choices, self._unit
@@ -212,6 +231,8 @@ class Block:
             *caps("CA2", "VA2", "VR", c.ra2_coupling_pf),
             f("MRD", PMOS, ("VR", "VR", "VIN", "VIN"), c.ra2_fingers, 0.4),
             u("MNRD", NMOS, ("VR", "NSF", "VSS", "VSS"), c.gain_load_units),
+            # VR CLAMP
+            *(self.clamp_devices() if c.vr_clamp else []),
             # REPLICA OF M1 AND THE VMIR FEED
             self._mos("M1R", PMOS, ("VSET", "VSET", "VMIR", "VMIR"), m1_w / 3, 0.4, c.m1_fingers // 3),
             u("MN1R", NMOS, ("VSET", "NBIAS", "VSS", "VSS"), c.replica_units),

@@ -7,6 +7,9 @@ from omegapole.gmid import GmidError
 from omegapole.ldo.circuit import MODELS, Circuit, Mos, stamps
 
 
+LOAD_EDGE_S = 100e-9              # the edges of the load-step testbench
+
+
 class ModelError(Exception):
     pass
 
@@ -72,6 +75,18 @@ def ugf_dominant(report, point, tables, steps=60):
     return math.exp(0.5 * (low + high))
 
 
+def vmir_drop(report, light, heavy, tables, edge_s=LOAD_EDGE_S):
+    """Fall of VMIR over the load edge before the EA answers: the change of M1R's current less the VMIR
+    feed's between the load ends, into C1 for the time of the edge. Negative when VMIR rises."""
+    top = _devices(report, "ldo")
+    c1 = sum(device["pf"] for name, device in top.items() if name == "C1" or name.startswith("C1_")) * 1e-12
+    if not c1 > 0:
+        raise ModelError("the block has no C1 on VMIR")
+    imbalance = [_small_signal(top["M1R"], point["nodes_v"], tables)["id"]
+                 - _small_signal(top["MPF"], point["nodes_v"], tables)["id"] for point in (light, heavy)]
+    return (imbalance[1] - imbalance[0]) * edge_s / c1
+
+
 def undershoot_estimate(report, corner_points, tables):
     """Static error of the FVF loop over the load step, the integral of dVSG / A(IL) from 0.1 to 5 mA."""
     total = 0.0
@@ -80,6 +95,14 @@ def undershoot_estimate(report, corner_points, tables):
         gains = [gain_hf(report, p, tables) for p in (low, high)]
         total += (vsg[1] - vsg[0]) * 0.5 * (1 / gains[0] + 1 / gains[1])
     return total
+
+
+def undershoot_figures(report, points, tables):
+    """The static error and the fall of VMIR, which VOUT follows through M1R and M1, and their sum."""
+    static = undershoot_estimate(report, points, tables)
+    drop = vmir_drop(report, points[0], points[-1], tables)
+    return {"undershoot_static_mv": round(static * 1e3, 2), "vmir_drop_mv": round(drop * 1e3, 2),
+            "undershoot_estimate_mv": round((static + drop) * 1e3, 2)}
 
 
 # NODAL MODEL
@@ -431,7 +454,7 @@ def predict(report, corner, tables):
         "gain_hf_heavy": round(gain_hf(report, heavy, tables), 4),
         "gm_pass_light_s": pass_gm(report, light, tables),
         "gm_pass_heavy_s": pass_gm(report, heavy, tables),
-        "undershoot_static_mv": round(undershoot_estimate(report, points, tables) * 1e3, 2),
+        **undershoot_figures(report, points, tables),
         "iq_light_ua": round((light["supply_a"] - light["load_a"]) * 1e6, 2),
         "vout_v": [round(p["nodes_v"]["VOUT"], 5) for p in points],
         **predict_full(report, corner.name, points, tables),
