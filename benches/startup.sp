@@ -24,13 +24,13 @@ VJEA vmir ea_drv 0
 .control
 * LIGHT LOAD
 alter rload = 12000
-tran 1n 52u 0 20n
+tran 1n 52u 0 10n
 meas tran vout_settled_v find v(vout) at=50u
 meas tran vout_peak_v max v(vout)
 
 * FULL LOAD
 alter rload = 240
-tran 1n 52u 0 20n
+tran 1n 52u 0 10n
 meas tran vout_settled_v find v(vout) at=50u
 meas tran vout_peak_v max v(vout)
 .endc

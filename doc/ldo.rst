@@ -162,33 +162,42 @@ The currents below are the tt operating points of that solution at 0.1 and 5 mA.
 ============= ============ ================================================= ========= =========
 instance      kind         role                                              0.1 mA    5 mA
 ============= ============ ================================================= ========= =========
-xpass/MP      sg13_hv_pmos pass device, 250/0.4 µm in 125 fingers of 2 µm    111 µA    5.12 mA
-xpass/MPS     sg13_hv_pmos sense device, one finger of MP, into NBIAS        0.94 µA   41 µA
-xpass/MPS2    sg13_hv_pmos second sense finger, into the diode MNSN          0.94 µA   41 µA
-MPI0          sg13_hv_pmos fixed part of the adaptive unit, from PB0         1.8 µA    1.8 µA
-MNBIAS        sg13_hv_nmos diode of the adaptive unit (NBIAS)                2.7 µA    43 µA
-MPBIAS        sg13_hv_pmos PMOS diode of the adaptive unit (PBIAS)           3.3 µA    45 µA
-M1            sg13_hv_pmos common gate from VOUT to VA1, 180/0.4 µm          6.3 µA    117 µA
-MN1           sg13_hv_nmos sink of I1 + I2, 6 units                          16 µA     251 µA
-M2            sg13_hv_nmos folded cascode from VA2 to VA1, gate on VB1       9.8 µA    135 µA
-MP2           sg13_hv_pmos source of I2 into VA2, 3 units                    9.8 µA    135 µA
-MRD           sg13_hv_pmos diode load of VA2 (RA2), through CA2 (16 pF)      3.7 µA    131 µA
-MNRD          sg13_hv_nmos sink of MRD, three units of filtered MPS2 current  3.7 µA    130 µA
-M1R           sg13_hv_pmos diode replica of M1 below VMIR, a third of M1     2.7 µA    41 µA
-MPF           sg13_hv_pmos feed of M1R's adaptive current into VMIR          3.3 µA    45 µA
+xpass/MP      sg13_hv_pmos pass device, 250/0.4 µm in 125 fingers of 2 µm   109 µA    5.12 mA
+xpass/MPS     sg13_hv_pmos sense device, one finger of MP, into NBIAS       916 nA    41 µA
+xpass/MPS2    sg13_hv_pmos second sense finger, into the diode MNSN         923 nA    41 µA
+MPI0          sg13_hv_pmos fixed part of the adaptive unit, from PB0        1.8 µA    1.8 µA
+MNBIAS        sg13_hv_nmos diode of the adaptive unit (NBIAS)               2.7 µA    43 µA
+MPBIAS        sg13_hv_pmos PMOS diode of the adaptive unit (PBIAS)          3.2 µA    45 µA
+M1            sg13_hv_pmos common gate from VOUT to VA1, 180/0.4 µm         6.2 µA    117 µA
+MN1           sg13_hv_nmos sink of I1 + I2, 6 units                         16 µA     251 µA
+M2            sg13_hv_nmos folded cascode from VA2 to VA1, gate on VB1      9.7 µA    134 µA
+MP2           sg13_hv_pmos source of I2 into VA2, 3 units                   9.7 µA    134 µA
+MRD           sg13_hv_pmos diode load of VA2 (RA2), through CA2 (16 pF)     3.9 µA    139 µA
+MNRD          sg13_hv_nmos sink of MRD, three units of filtered MPS2 current3.6 µA    130 µA
+MRDR, MNRDR   hv PMOS/NMOS replica of MRD's rest level VRR, one unit         1.2 µA    43 µA
+MCA           sg13_hv_nmos VR clamp, diode from VR into the pair's tail     216 nA    8.6 µA
+MCB           sg13_hv_nmos VR clamp, 8 fingers with the gate on VRR         2.0 µA    75 µA
+MCT           sg13_hv_nmos VR clamp tail, two units on NSF                  2.2 µA    83 µA
+MPBB          sg13_hv_pmos VG boost bias from PB0, 0.3/8 µm                 22 nA     22 nA
+MBR           sg13_hv_nmos VG boost reference, diode onto VMIR, 5/1 µm      22 nA     22 nA
+RB, CB        rppd, cmim   VG boost filter, 200 kΩ and 5 pF (1 µs)
+MB            sg13_hv_nmos VG boost, 64 fingers of 5/1 µm from VG to VOUT   2.5 µA    1.5 µA
+MPBC          sg13_hv_pmos one PB0 unit into VG, returns MB's rest current  5.7 µA    5.7 µA
+M1R           sg13_hv_pmos diode replica of M1 below VMIR, a third of M1    2.7 µA    41 µA
+MPF           sg13_hv_pmos feed of M1R's adaptive current into VMIR         3.3 µA    45 µA
 M2R, MBS1     sg13_hv_nmos replica stack of VB1                              3.3 µA    45 µA
-M3            sg13_hv_nmos source follower from VA2 to VBUF                  8.9 µA    127 µA
+M3            sg13_hv_nmos source follower from VA2 to VBUF                 8.8 µA    127 µA
 RLS, CLS      rppd, cmim   level shift of 0.23 V from VBUF up to VLS         5.8 µA    5.9 µA
-xessf/M4      sg13_hv_pmos E-SSF follower from VLS to VG_DRV, 80/0.4 µm      20 µA     262 µA
-xessf/M5      sg13_hv_nmos E-SSF common gate from Y to X, gate on VB2        6.4 µA    89 µA
-xessf/M6      sg13_hv_nmos E-SSF shunt from VG_DRV to VSS, 12/1 µm           13 µA     186 µA
-xessf/MT      sg13_hv_pmos E-SSF source into VG_DRV, 10 units                33 µA     448 µA
-xessf/MYS     sg13_hv_nmos E-SSF Y sink, 8 units of 3.25/1.5 µm              26 µA     351 µA
+xessf/M4      sg13_hv_pmos E-SSF follower from VLS to VG_DRV, 80/0.4 µm     20 µA     261 µA
+xessf/M5      sg13_hv_nmos E-SSF common gate from Y to X, gate on VB2       6.4 µA    89 µA
+xessf/M6      sg13_hv_nmos E-SSF shunt from VG_DRV to VSS, 12/1 µm          16 µA     190 µA
+xessf/MT      sg13_hv_pmos E-SSF source into VG_DRV, 10 units               32 µA     448 µA
+xessf/MYS     sg13_hv_nmos E-SSF Y sink, 8 units of 3.25/1.5 µm             26 µA     350 µA
 M5R, MBS2     sg13_hv_nmos replica stack of VB2                              3.3 µA    45 µA
 CX            cap_cmim     1.2 pF on X, the dominant pole of the E-SSF loop
 MEA1, MEA2    sg13_hv_pmos EA input pair, 20/2 µm, tail MEAT                 2.3 µA    2.3 µA
-MEAF          sg13_hv_pmos EA source follower onto EA_DRV, source MEAFT      6.5 µA    10 µA
-CC, C1        cap_cmim     3 pF on the EA output node, 2 pF on VMIR
+MEAF          sg13_hv_pmos EA source follower onto EA_DRV, source MEAFT     6.5 µA    10 µA
+CC, C1        cap_cmim     8 pF on the EA output node, 2 pF on VMIR
 R1, R2        rppd         divider, 120 kΩ each                              5.0 µA    5.0 µA
 xcap/CL0..12  cap_cmim     CL, 13 units of 7.69 pF (100 pF)
 ============= ============ ================================================= ========= =========
@@ -210,7 +219,7 @@ These rules come from the second reading of the plan in "Design review", section
 
 **Phase margin over load.** With an adaptive ratio linear in load, the pole-to-crossover ratio is lowest between the load ends. At 0.5 mA the internal poles have risen 2.1 times and the crossover 3 times, so six poles placed at 7 times the crossover fall to about 5 times. By that estimate the margin drops to about 28 degrees while both end-point rows still pass. The loop testbench therefore probes each loop at the log-spaced loads of the model's sweep from 0.1 to 5 mA. The lowest margin among the loads up to the geometric middle of the range (about 0.71 mA, 0.1 mA included) is printed as pm_*_light, and the lowest among the loads from the middle up to 5 mA as pm_*_heavy. The sizing judges the same two figures.
 
-**Start-up peak.** While FB is low during start-up, VMIR runs towards its upper limit. VOUT reaches 1.2 V only when VIN is near 2.2 V, and the outer loop then needs 0.5 µs or more to pull VMIR back. We estimate that VOUT can overshoot to 1.5 V or more, and the sg13_lv devices of the second chip sit directly on VOUT. VMIR is to be limited during start-up by a soft start of the reference path or by a clamp. In this release it has no limit: the EA's follower MEAF can only sink, so while FB is low MEAFT and MPF pull VMIR towards VIN. The limit comes with the start-up testbench. The start-up testbench prints the peak of VOUT over the whole run at both load ends as startup.vout_peak_v. Our own configuration judges it with the row startup_peak, at most 1.32 V. This is the 1.2 V that the kit names for its thin-oxide logic devices ("SG13G2 Process Specification", section 1 "General Information") plus 10 %. It stays below the VGS of at most 1.65 V at 125 °C that the same document states for the thin-oxide NMOS and PMOS (sections 2.1 "NMOS" and 2.2 "PMOS"). The 20 ns maximum step of the start-up testbench is short enough for an overshoot that lasts 0.5 µs or more.
+**Start-up peak.** While FB is low during start-up, VMIR runs towards its upper limit. VOUT reaches 1.2 V only when VIN is near 2.2 V, and the outer loop then needs 0.5 µs or more to pull VMIR back. We estimate that VOUT can overshoot to 1.5 V or more, and the sg13_lv devices of the second chip sit directly on VOUT. VMIR is to be limited during start-up by a soft start of the reference path or by a clamp. In this release it has no limit: the EA's follower MEAF can only sink, so while FB is low MEAFT and MPF pull VMIR towards VIN. The limit comes with the start-up testbench. The start-up testbench prints the peak of VOUT over the whole run at both load ends as startup.vout_peak_v. Our own configuration judges it with the row startup_peak, at most 1.32 V. This is the 1.2 V that the kit names for its thin-oxide logic devices ("SG13G2 Process Specification", section 1 "General Information") plus 10 %. It stays below the VGS of at most 1.65 V at 125 °C that the same document states for the thin-oxide NMOS and PMOS (sections 2.1 "NMOS" and 2.2 "PMOS"). The 10 ns maximum step of the start-up testbench is short enough for an overshoot that lasts 0.5 µs or more.
 
 **Probe-break pairs.** Every row is judged on the extracted netlist, where a break inside ldo would be a closed net. Each break therefore comes out of ldo as a pair of ports (VG_DRV and VG, X_DRV and X, EA_DRV and VMIR). The pair is joined by metal in the parent cell and by a 0 V source in every testbench other than the loop testbench. The model will include the parasitics of both ports of each pair once the layout exists. X lies inside the E-SSF, so ldo_essf and ldo_essf_adaptive bring out the X_DRV and X pair too, and the essf testbench joins them by a 0 V source.
 

@@ -62,6 +62,12 @@ XMNRDR VRR NSF VSS VSS sg13_hv_nmos w=3.25u l=1u ng=1
 XMCA VR VR VRT VSS sg13_hv_nmos w=5u l=1u ng=1
 XMCB VIN VRR VRT VSS sg13_hv_nmos w=40u l=1u ng=8
 XMCT VRT NSF VSS VSS sg13_hv_nmos w=6.5u l=1u ng=2
+XMPBB VBD PB0 VIN VIN sg13_hv_pmos w=0.3u l=8u ng=1
+XMBR VBD VBD VMIR VSS sg13_hv_nmos w=5u l=1u ng=1
+XRB VBD VBF VSS rppd w=0.5u l=384.615u
+XCB VBF VSS cap_cmim w=57.68u l=57.68u
+XMB VG VBF VOUT VSS sg13_hv_nmos w=320u l=1u ng=64
+XMPBC VG PB0 VIN VIN sg13_hv_pmos w=11.25u l=1u ng=1
 XM1R VSET VSET VMIR VMIR sg13_hv_pmos w=60u l=0.4u ng=12
 XMN1R VSET NBIAS VSS VSS sg13_hv_nmos w=3.25u l=1u ng=1
 XMPF VMIR PBIAS VIN VIN sg13_hv_pmos w=11.25u l=1u ng=3

@@ -220,7 +220,7 @@ def test_startup_ramp_loads_and_time_budget():
     runs = _trans(lines)
     assert len(runs) == 2
     for step, stop, start, largest in runs:
-        assert stop > 50e-6 and largest == pytest.approx(20e-9)
+        assert stop > 50e-6 and largest == pytest.approx(10e-9)
     assert lines.count("meas tran vout_settled_v find v(vout) at=50u") == 2
 
 

@@ -56,9 +56,6 @@ def printed(log, name):
     return float(found[0])
 
 
-# Listed miss: VOUT falls below 0 V on the rising edge, so the testbench reads about 1.81 V at tt against
-# an estimate of 444 mV. The estimate holds the loop linear and leaves out the slewing of VA2.
-@pytest.mark.xfail(strict=True, reason="the regulator collapses on the edge, which the estimate leaves out")
 def test_estimate_against_the_load_step_bench(tmp_path):
     chip = chips.load(CHIP, ROOT)
     corner = chip.corner(CORNER)

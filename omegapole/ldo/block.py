@@ -113,6 +113,13 @@ class Choices:
     clamp_replica_units: int = 1      # MNRDR, the replica of MNRD that sets VRR through MRDR
     clamp_pair_fingers: int = 8       # MCB against the single finger of MCA, 5 um fingers, L = 1 um
     clamp_tail_units: int = 2         # MCT, the most the clamp takes from VR, in units of the sense current
+    vg_boost: bool = True             # MB pulls VG down while VOUT sits below its filtered reference
+    boost_fingers: int = 64           # MB, 5 um fingers, L = 1 um, against the single finger of MBR
+    boost_bias_w_um: float = 0.3      # MPBB on PB0, about 0.3 % of IBIAS into MBR
+    boost_bias_l_um: float = 8.0
+    boost_balance_share: float = 1.0  # MPBC on PB0 into VG, a fraction of a PMOS unit
+    boost_filter_ohm: float = 200e3   # RB
+    boost_filter_pf: float = 5.0      # CB
     vb1_foot_fingers: int = 8         # MBS1, 5 um fingers, L = 1 um
     m3_fingers: int = 4               # M3, 5 um fingers, L = 0.45 um
     level_shift: bool = True          # RLS and its current between VBUF and the E-SSF input
@@ -161,6 +168,22 @@ class Block:
         return self._mos(name, model, pins, finger_um * fingers, l_um, fingers)
 
     # CELLS
+
+    def boost_devices(self):
+        # MB sits in weak inversion at rest. When VOUT falls faster than VBF can follow, MB pulls VG down
+        # directly, so MP turns on without waiting for VA2 to slew through CA2. MBR stands on VMIR rather
+        # than VOUT: with a reference on VOUT, VBF follows an overshoot up and MB then holds VOUT high.
+        # MPBC returns more than MB's rest current to VG, because the E-SSF's M5 has no room to give at
+        # the light load.
+        c, f = self.choices, self._fingers
+        return [
+            self._mos("MPBB", PMOS, ("VBD", "PB0", "VIN", "VIN"), c.boost_bias_w_um, c.boost_bias_l_um, 1),
+            f("MBR", NMOS, ("VBD", "VBD", "VMIR", "VSS"), 1, 1.0),
+            Res("RB", "VBD", "VBF", c.boost_filter_ohm),
+            *caps("CB", "VBF", "VSS", c.boost_filter_pf),
+            f("MB", NMOS, ("VG", "VBF", "VOUT", "VSS"), c.boost_fingers, 1.0),
+            self._mos("MPBC", PMOS, ("VG", "PB0", "VIN", "VIN"), self.wp * c.boost_balance_share, self.mirror_l, 1),
+        ]
 
     def clamp_devices(self):
         # MRD only sources current, and after a large swing of VA2 the charge left on CA2 holds VR above
@@ -233,6 +256,8 @@ class Block:
             u("MNRD", NMOS, ("VR", "NSF", "VSS", "VSS"), c.gain_load_units),
             # VR CLAMP
             *(self.clamp_devices() if c.vr_clamp else []),
+            # VG BOOST
+            *(self.boost_devices() if c.vg_boost else []),
             # REPLICA OF M1 AND THE VMIR FEED
             self._mos("M1R", PMOS, ("VSET", "VSET", "VMIR", "VMIR"), m1_w / 3, 0.4, c.m1_fingers // 3),
             u("MN1R", NMOS, ("VSET", "NBIAS", "VSS", "VSS"), c.replica_units),
