@@ -27,18 +27,18 @@ ITEST vss out dc 0 ac 1
 * v() in an AC measure is the real part, which at 100 Hz is the output resistance
 ac dec 10 10 1k
 meas ac rout_ohm find v(out) at=100
-ac lin 3 4210687.8 4295752.2
+ac lin 3 3391799.4 3460320.6
 let zout = mag(v(out))
-meas ac zout_fc_light_ohm find zout at=4253220
+meas ac zout_fc_light_ohm find zout at=3426060
 
 * FULL-LOAD BIAS
-* 11.64 times the light-load references, the adaptive unit's rise in the regulator
-alter irefn dc = 5.819e-05
-alter irefp dc = 5.819e-05
+* 15.92 times the light-load references, the adaptive unit's rise in the regulator
+alter irefn dc = 7.961e-05
+alter irefp dc = 7.961e-05
 ac dec 10 10 1k
 meas ac rout_heavy_ohm find v(out) at=100
-ac lin 3 32130054 32779146
+ac lin 3 25036110 25541890
 let zout = mag(v(out))
-meas ac zout_fc_heavy_ohm find zout at=32454600
+meas ac zout_fc_heavy_ohm find zout at=25289000
 .endc
 .end

@@ -1,6 +1,6 @@
 * ldo: written by 'omegapole emit' from sizing/ldo.json; do not edit
 .subckt ldo_pass VIN VG VOUT SNS SNS2
-XMP VOUT VG VIN VIN sg13_hv_pmos w=400u l=0.4u ng=200
+XMP VOUT VG VIN VIN sg13_hv_pmos w=250u l=0.4u ng=125
 XMPS SNS VG VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
 XMPS2 SNS2 VG VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
 .ends
@@ -55,9 +55,9 @@ XM2 VA2 VB1 VA1 VSS sg13_hv_nmos w=15u l=0.45u ng=3
 XMP2 VA2 PBIAS VIN VIN sg13_hv_pmos w=33.75u l=1u ng=9
 XCA20 VA2 VR cap_cmim w=72.975u l=72.975u
 XCA21 VA2 VR cap_cmim w=72.975u l=72.975u
-XMRD VR VR VIN VIN sg13_hv_pmos w=40u l=0.4u ng=8
-XMNRD VR NSF VSS VSS sg13_hv_nmos w=13u l=1u ng=4
-XMRDR VRR VRR VIN VIN sg13_hv_pmos w=10u l=0.4u ng=2
+XMRD VR VR VIN VIN sg13_hv_pmos w=80u l=0.4u ng=16
+XMNRD VR NSF VSS VSS sg13_hv_nmos w=9.75u l=1u ng=3
+XMRDR VRR VRR VIN VIN sg13_hv_pmos w=25u l=0.4u ng=5
 XMNRDR VRR NSF VSS VSS sg13_hv_nmos w=3.25u l=1u ng=1
 XMCA VR VR VRT VSS sg13_hv_nmos w=5u l=1u ng=1
 XMCB VIN VRR VRT VSS sg13_hv_nmos w=40u l=1u ng=8

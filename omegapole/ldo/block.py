@@ -96,18 +96,18 @@ def caps(prefix, plus, minus, pf):
 @dataclass(frozen=True)
 class Choices:
     """Sizes of the regulator in units of the adaptive mirror (one NMOS and one PMOS unit of buffer.Sizer)."""
-    pass_w_um: float = 400.0          # MP, 200 fingers of 2 um
-    pass_fingers: int = 200
+    pass_w_um: float = 250.0          # MP, 125 fingers of 2 um
+    pass_fingers: int = 125
     sense_w_um: float = 2.0           # MPS and MPS2, one finger of MP each
     fixed_share: float = 0.3          # MPI0 as a fraction of a PMOS unit: the fixed part of the adaptive unit
     i1_sink_units: int = 6            # MN1 carries I1 + I2
     i2_units: int = 3                 # MP2
     replica_units: int = 1            # M1R, its sink MN1R and the VMIR feed MPF
-    gain_load_units: int = 4          # MNRD, in units of the sense current alone
+    gain_load_units: int = 3          # MNRD, in units of the sense current alone
     follower_units: int = 3           # MN3
     m1_fingers: int = 36              # M1, 5 um fingers, L = 0.4 um; M1R is a third of it
     m2_fingers: int = 3               # M2, 5 um fingers, L = 0.45 um; M2R is a third of it
-    ra2_fingers: int = 8             # MRD, 5 um fingers, L = 0.4 um
+    ra2_fingers: int = 16             # MRD, 5 um fingers, L = 0.4 um
     ra2_coupling_pf: float = 16.0     # CA2
     vr_clamp: bool = True             # the pair that pulls VR down to its rest level
     clamp_replica_units: int = 1      # MNRDR, the replica of MNRD that sets VRR through MRDR
