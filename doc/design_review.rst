@@ -3,7 +3,7 @@ Design review
 
 The regulator plan has three sets of findings. The first set (R1 to R10 and the notes without a fault) is recorded in "Design review of the architecture" and is entered here in our own words. The second set (S1 to S4) came from reading the plan in "omegapole architecture" against its section "Specification". The third set (T1 to T6) is the plan's second review in "Design review of the architecture", section "Review after the first landing". The failing cases of the first two sets are estimates, not simulations of the regulator.
 
-The regulator now exists as a schematic (netlist/ldo.spice, written by ``omegapole emit`` from sizing/ldo.json) with its dc, loop, psr, iq and noise testbenches, judged by ``signoff run`` on the schematic at the five corners and in 40 mismatch samples. Its figures are given once, in "Regulator design notes", section "Results on the schematic". The status column below names the test or row that covers each finding and says what is still open.
+The regulator now exists as a schematic (netlist/ldo.spice, written by ``omegapole emit`` from sizing/ldo.json) with its dc, loop, psr, iq, noise, load_step, line_step and startup testbenches, judged by ``signoff run`` on the schematic at the five corners and in 40 mismatch samples. Its figures are given once, in "Regulator design notes", section "Results on the schematic". The status column below names the test or row that covers each finding and says what is still open.
 
 First review
 ------------
@@ -22,8 +22,8 @@ First review
      - high
      - C1 held VSET while the adaptive bias moved I1 eight-fold, so VOUT = VSET + VSG1 jumped by 0.1 to 0.3 V until the outer loop caught up (VSG1 0.71 to 0.99 V at tt for 26/0.4 µm between 20 and 160 µA). VOUT went up on a load rise and down on release. At ss_cold the EA had to hold VSET at 0.12 V.
      - M1R is a diode below VMIR, which the EA holds, with the same adaptive share and current density as M1. C1 is placed on VMIR, so VSET follows at the diode's speed. Undershoot and overshoot are read over both edges of a 0.1 to 5 to 0.1 mA cycle.
-     - the model test in which I1 alone steps 8 times (tests/test_model.py), and the load_step testbench at every corner and mismatch sample
-     - built: M1R is a diode below VMIR with a third of M1's width and current, C1 (2 pF) sits on VMIR. The load_step testbench is not written yet, held by ldo:spec:undershoot*
+     - the model test in which I1 alone steps 8 times (tests/test_model.py), the same step in a testbench at every corner (tests/test_r1_bench.py), and the load_step testbench at every corner and mismatch sample
+     - met at DC: the 8-fold step of I1 moves VOUT by 1.5 to 2.1 mV in the testbench. Stepped in 100 ns on the design before the VR clamp, VOUT rang at four corners and had not settled 20 µs later. That transient is printed, not judged, and has not been rerun on the present block. The load_step figures are in "Undershoot study"
    * - R2
      - high
      - Internal poles at twice fu leave 28° of margin with three poles, 11° with four and −21° with six at fu = 330 MHz. VA1 and Y were not in the pole list.
@@ -123,8 +123,8 @@ These four cases came from reading the plan and the specification. Nothing was s
      - high
      - M1R's adaptive current is drawn from the EA output. On a 0.1 to 5 mA step it rises 8-fold (about 3 to 24 µA) and discharges C1 (15 pF) at about 1.4 V/µs. VMIR, and VOUT with it, falls by up to about 70 mV before the outer loop (100 to 300 kHz crossover) corrects it. This comes on top of the 45 mV dynamic budget of the 60 mV row, and none of the three planned undershoot attempts acts on VMIR.
      - The adaptive part of M1R's current is fed into VMIR from VIN through a PMOS mirror matched to the sense path, and the EA supplies only the constant part. The movement of VMIR is counted in the undershoot budget.
-     - load_step testbench (row undershoot), and the model's undershoot estimate
-     - built: MPF feeds M1R's adaptive current into VMIR from VIN and the EA follower carries only its own constant current. The load_step testbench is not written yet, held by ldo:spec:undershoot*
+     - load_step testbench (row undershoot, and vmir_dev_mv, the largest move of VMIR from its value at each edge), and the model's undershoot estimate with the fall of VMIR (vmir_drop_mv)
+     - not met: MPF feeds M1R's adaptive current into VMIR, but it outgrows M1R by about 4 µA at 5 mA, and VMIR moves by 438 to 694 mV over the corners in the load_step testbench, far beyond the budget. The row undershoot misses ("Undershoot study")
    * - S2
      - high
      - Phase margin is read only at the two load ends. With an adaptive ratio of 15 that is linear in load, the pole-to-crossover ratio is lowest in between. At 0.5 mA the internal poles rise 2.1 times and the crossover 3 times, so six poles at 7 times the crossover fall to about 5 times and the margin to about 28°, while pm_light and pm_heavy still pass.
@@ -136,7 +136,7 @@ These four cases came from reading the plan and the specification. Nothing was s
      - The start-up testbench reads VOUT only 40 µs after the ramp, so an overshoot during start-up goes unseen. VMIR runs towards its upper limit while FB is low, VOUT reaches 1.2 V only at VIN of about 2.2 V, and the outer loop needs 0.5 µs or more to pull VMIR back. The estimated peak is 1.5 V or more, and the sg13_lv devices of the second chip sit directly on VOUT.
      - VMIR is limited during start-up by a soft start of the reference path or by a clamp, chosen with the EA design. The start-up testbench also prints the peak of VOUT at both load ends (startup.vout_peak_v), judged by our own row startup_peak at 1.32 V at most. That limit is the kit's 1.2 V for its thin-oxide devices ("SG13G2 Process Specification", section 1 "General Information") plus 10 %.
      - start-up testbench, rows startup and startup_peak
-     - not built yet, rule in the design notes, held by ldo:spec:startup*, which also matches startup_peak
+     - not built: the start-up testbench prints a peak of 1.53 to 1.96 V over the corners and up to 1.82 V in the samples at tt, and VMIR has no limit yet. Held by ldo:spec:startup*, which also matches startup_peak
    * - S4
      - medium
      - The loop probes break nets inside ldo (the E-SSF output ahead of MP and MPS, X at the gate of M6, the EA output ahead of C1), but ldo has only the ports VIN, VSS, VOUT, VREF and IBIAS. On the extracted netlist, where the rows are judged, each break is a closed net.
@@ -167,8 +167,8 @@ Review after the first landing
      - high
      - A = 0.85·gm1·RA2 with a fixed RA2 falls several times from 5 mA to 0.1 mA, and the undershoot is the integral of dVSG/A over the load.
      - RA2 is the diode MRD, whose current is three units of the second sense finger, so its conductance follows gm1. The sizer refuses a block whose A above the lag leaves its stated band at either load end of any corner, and writes the undershoot estimate into sizing/ldo.json.
-     - tests/test_block.py (band, both ends, every corner), and the load_step testbench against the estimate
-     - built; the estimate is far above 60 mV with this A, which the undershoot study of the next release starts from
+     - tests/test_block.py (band, both ends, every corner), and tests/test_undershoot_estimate.py, the estimate against the load_step testbench at tt within a factor of 2
+     - built; the estimate (444 mV at tt) and the testbench (315 mV at tt, with the VG boost) are both far above 60 mV. "Undershoot study" records three attempts
    * - T3
      - high
      - At ff_hot and 0.1 mA, VIN − VA2 = VSG(MP) + VSG(M4) − VGS(M3) leaves MP2 no room.
@@ -190,6 +190,6 @@ Review after the first landing
    * - T6
      - medium
      - A faster outer loop needs 0.31 mS or more of EA transconductance into C1.
-     - The EA has a 4.7 µA tail and a 6.5 µA follower, with CC of 3 pF and C1 of 2 pF. Its loop crosses at 0.4 to 1.2 MHz. The current table of "Regulator design notes" lists the EA's devices, so the transient study can weigh the lever against the 150 µA row.
+     - The EA has a 4.7 µA tail and a 6.5 µA follower, with C1 of 2 pF. CC went from 3 to 8 pF, because with 3 pF the EA wound VMIR up and down after a load release and kept a limit cycle going ("Undershoot study", attempt 1). The current table of "Regulator design notes" lists the EA's devices, so the transient study can weigh the lever against the 150 µA row.
      - iq testbench, and loop testbench rows pm_ea_light and pm_ea_heavy
      - met on the schematic

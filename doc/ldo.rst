@@ -162,49 +162,51 @@ The currents below are the tt operating points of that solution at 0.1 and 5 mA.
 ============= ============ ================================================= ========= =========
 instance      kind         role                                              0.1 mA    5 mA
 ============= ============ ================================================= ========= =========
-xpass/MP      sg13_hv_pmos pass device, 250/0.4 µm in 125 fingers of 2 µm   109 µA    5.12 mA
-xpass/MPS     sg13_hv_pmos sense device, one finger of MP, into NBIAS       916 nA    41 µA
-xpass/MPS2    sg13_hv_pmos second sense finger, into the diode MNSN         923 nA    41 µA
-MPI0          sg13_hv_pmos fixed part of the adaptive unit, from PB0        1.8 µA    1.8 µA
-MNBIAS        sg13_hv_nmos diode of the adaptive unit (NBIAS)               2.7 µA    43 µA
-MPBIAS        sg13_hv_pmos PMOS diode of the adaptive unit (PBIAS)          3.2 µA    45 µA
-M1            sg13_hv_pmos common gate from VOUT to VA1, 180/0.4 µm         6.2 µA    117 µA
-MN1           sg13_hv_nmos sink of I1 + I2, 6 units                         16 µA     251 µA
-M2            sg13_hv_nmos folded cascode from VA2 to VA1, gate on VB1      9.7 µA    134 µA
-MP2           sg13_hv_pmos source of I2 into VA2, 3 units                   9.7 µA    134 µA
-MRD           sg13_hv_pmos diode load of VA2 (RA2), through CA2 (16 pF)     3.9 µA    139 µA
-MNRD          sg13_hv_nmos sink of MRD, three units of filtered MPS2 current3.6 µA    130 µA
+xpass/MP      sg13_hv_pmos pass device, 250/0.4 µm in 125 fingers of 2 µm    109 µA    5.12 mA
+xpass/MPS     sg13_hv_pmos sense device, one finger of MP, into NBIAS        916 nA    41 µA
+xpass/MPS2    sg13_hv_pmos second sense finger, into the diode MNSN          923 nA    41 µA
+MPI0          sg13_hv_pmos fixed part of the adaptive unit, from PB0         1.8 µA    1.8 µA
+MNBIAS        sg13_hv_nmos diode of the adaptive unit (NBIAS)                2.7 µA    43 µA
+MPBIAS        sg13_hv_pmos PMOS diode of the adaptive unit (PBIAS)           3.2 µA    45 µA
+M1            sg13_hv_pmos common gate from VOUT to VA1, 180/0.4 µm          6.2 µA    117 µA
+MN1           sg13_hv_nmos sink of I1 + I2, 6 units                          16 µA     251 µA
+M2            sg13_hv_nmos folded cascode from VA2 to VA1, gate on VB1       9.7 µA    134 µA
+MP2           sg13_hv_pmos source of I2 into VA2, 3 units                    9.7 µA    134 µA
+MRD           sg13_hv_pmos diode load of VA2 (RA2), through CA2 (16 pF)      3.9 µA    139 µA
+MNRD          sg13_hv_nmos sink of MRD, 3 units of filtered MPS2 current     3.6 µA    130 µA
 MRDR, MNRDR   hv PMOS/NMOS replica of MRD's rest level VRR, one unit         1.2 µA    43 µA
-MCA           sg13_hv_nmos VR clamp, diode from VR into the pair's tail     216 nA    8.6 µA
-MCB           sg13_hv_nmos VR clamp, 8 fingers with the gate on VRR         2.0 µA    75 µA
-MCT           sg13_hv_nmos VR clamp tail, two units on NSF                  2.2 µA    83 µA
-MPBB          sg13_hv_pmos VG boost bias from PB0, 0.3/8 µm                 22 nA     22 nA
-MBR           sg13_hv_nmos VG boost reference, diode onto VMIR, 5/1 µm      22 nA     22 nA
+MCA           sg13_hv_nmos VR clamp, diode from VR into the pair's tail      216 nA    8.6 µA
+MCB           sg13_hv_nmos VR clamp, 8 fingers with the gate on VRR          2.0 µA    75 µA
+MCT           sg13_hv_nmos VR clamp tail, two units on NSF                   2.2 µA    83 µA
+MPBB          sg13_hv_pmos VG boost bias from PB0, 0.3/8 µm                  22 nA     22 nA
+MBR           sg13_hv_nmos VG boost reference, diode onto VMIR, 5/1 µm       22 nA     22 nA
 RB, CB        rppd, cmim   VG boost filter, 200 kΩ and 5 pF (1 µs)
-MB            sg13_hv_nmos VG boost, 64 fingers of 5/1 µm from VG to VOUT   2.5 µA    1.5 µA
-MPBC          sg13_hv_pmos one PB0 unit into VG, returns MB's rest current  5.7 µA    5.7 µA
-M1R           sg13_hv_pmos diode replica of M1 below VMIR, a third of M1    2.7 µA    41 µA
-MPF           sg13_hv_pmos feed of M1R's adaptive current into VMIR         3.3 µA    45 µA
+MB            sg13_hv_nmos VG boost, 64 fingers of 5/1 µm from VG to VOUT    2.5 µA    1.5 µA
+MPBC          sg13_hv_pmos one PB0 unit into VG, returns MB's rest current   5.7 µA    5.7 µA
+M1R           sg13_hv_pmos diode replica of M1 below VMIR, a third of M1     2.7 µA    41 µA
+MPF           sg13_hv_pmos feed of M1R's adaptive current into VMIR          3.3 µA    45 µA
 M2R, MBS1     sg13_hv_nmos replica stack of VB1                              3.3 µA    45 µA
-M3            sg13_hv_nmos source follower from VA2 to VBUF                 8.8 µA    127 µA
+M3            sg13_hv_nmos source follower from VA2 to VBUF                  8.8 µA    127 µA
 RLS, CLS      rppd, cmim   level shift of 0.23 V from VBUF up to VLS         5.8 µA    5.9 µA
-xessf/M4      sg13_hv_pmos E-SSF follower from VLS to VG_DRV, 80/0.4 µm     20 µA     261 µA
-xessf/M5      sg13_hv_nmos E-SSF common gate from Y to X, gate on VB2       6.4 µA    89 µA
-xessf/M6      sg13_hv_nmos E-SSF shunt from VG_DRV to VSS, 12/1 µm          16 µA     190 µA
-xessf/MT      sg13_hv_pmos E-SSF source into VG_DRV, 10 units               32 µA     448 µA
-xessf/MYS     sg13_hv_nmos E-SSF Y sink, 8 units of 3.25/1.5 µm             26 µA     350 µA
+xessf/M4      sg13_hv_pmos E-SSF follower from VLS to VG_DRV, 80/0.4 µm      20 µA     261 µA
+xessf/M5      sg13_hv_nmos E-SSF common gate from Y to X, gate on VB2        6.4 µA    89 µA
+xessf/M6      sg13_hv_nmos E-SSF shunt from VG_DRV to VSS, 12/1 µm           16 µA     190 µA
+xessf/MT      sg13_hv_pmos E-SSF source into VG_DRV, 10 units                32 µA     448 µA
+xessf/MYS     sg13_hv_nmos E-SSF Y sink, 8 units of 3.25/1.5 µm              26 µA     350 µA
 M5R, MBS2     sg13_hv_nmos replica stack of VB2                              3.3 µA    45 µA
 CX            cap_cmim     1.2 pF on X, the dominant pole of the E-SSF loop
 MEA1, MEA2    sg13_hv_pmos EA input pair, 20/2 µm, tail MEAT                 2.3 µA    2.3 µA
-MEAF          sg13_hv_pmos EA source follower onto EA_DRV, source MEAFT     6.5 µA    10 µA
+MEAF          sg13_hv_pmos EA source follower onto EA_DRV, source MEAFT      6.5 µA    10 µA
 CC, C1        cap_cmim     8 pF on the EA output node, 2 pF on VMIR
 R1, R2        rppd         divider, 120 kΩ each                              5.0 µA    5.0 µA
 xcap/CL0..12  cap_cmim     CL, 13 units of 7.69 pF (100 pF)
 ============= ============ ================================================= ========= =========
 
-**Adaptive bias.** MPS is one finger of MP (1:125) and feeds the diode MNBIAS together with the fixed 1.8 µA of MPI0, as in "A Fast-Transient On-Chip LDO Based on Self-Biasing in 12nm CMOS", section 2.3. The unit current rises from 2.7 to 43 µA, about 16 times, and every branch of the FVF, the replica stacks and the E-SSF is a count of units. The quiescent current at 0.1 mA is 123 µA at tt and the ground current at 5 mA is 1.43 mA. The sense path is a positive path from VG back to VG. Its parts are balanced at VA2: MN1 (6 units) takes the adaptive part of I1 and I2, MP2 (3 units) returns I2, and the replica M1R, whose current also follows the unit, moves VSET so that M1 takes the rest. Two branches would not balance, the sink of MRD and the sink of M3. They take their gates from RC filters (RF and CF, 200 kΩ and 2 pF, 400 kHz), so that their part of the sense path is slow next to the main loop.
+**Adaptive bias.** MPS is one finger of MP (1:125) and feeds the diode MNBIAS together with the fixed 1.8 µA of MPI0, as in "A Fast-Transient On-Chip LDO Based on Self-Biasing in 12nm CMOS", section 2.3. The unit current rises from 2.7 to 43 µA, about 16 times, and every branch of the FVF, the replica stacks and the E-SSF is a count of units. The quiescent current at 0.1 mA is 129 µA at tt and the ground current at 5 mA is 1.56 mA. The sense path is a positive path from VG back to VG. Its parts are balanced at VA2: MN1 (6 units) takes the adaptive part of I1 and I2, MP2 (3 units) returns I2, and the replica M1R, whose current also follows the unit, moves VSET so that M1 takes the rest. Two branches would not balance, the sink of MRD and the sink of M3. They take their gates from RC filters (RF and CF, 200 kΩ and 2 pF, 400 kHz), so that their part of the sense path is slow next to the main loop.
 
 **Gain from VOUT to VG.** RA2 is the diode MRD coupled to VA2 through CA2. Its conductance follows its current, which is three units of the second sense finger alone, so the gain above the lag, gm1/gm(MRD), stays between 1.0 and 1.6 over load and corner (sizing/ldo.json, gain_hf_light and gain_hf_heavy). At DC VA2 carries only MP2 and M2, and the main loop gain at low frequency is several thousand. We chose the coupled diode over a triode PMOS from VIN because VIN − VA2 moves by the change of VSG of MP (about 0.6 V) over the load range. A resistor that tracks gm1 would then need about 300 µA at 5 mA. The lag's zero sits at gm(MRD)/(2π·16 pF), 0.85 MHz at 0.1 mA and 11.5 MHz at 5 mA at tt, three to four times below the crossover.
+
+**Large-signal parts.** Three parts of the block serve only large load steps, and the study in "Undershoot study" gives their figures. MRD can only source current, so a large upward swing of VA2 pumps VR above VIN through CA2 and leaves VA2 without its load. The clamp pair MCA and MCB pulls VR back towards VRR, the rest level of a replica of MRD (MRDR, MNRDR), and never takes more than its tail MCT. CC of 8 pF keeps the EA from winding VMIR up and down after a load release. MB pulls VG down directly when VOUT falls faster than its filtered reference VBF, which stands one VGS above VMIR. MPBC returns MB's rest current to VG, because the E-SSF's M5 has no room to give at the light load.
 
 **Level shift.** VIN − VA2 = VSG(MP) + VSG(M4) + V(RLS) − VGS(M3). Without RLS, MP2 has no room at ff_hot and 0.1 mA, and the sizer refuses the block there (tests/test_block.py). RLS with 5.8 µA from PB0 adds 0.23 V, and CLS (1 pF) bypasses it above about 4 MHz.
 
@@ -215,39 +217,48 @@ Rules from the second review
 
 These rules come from the second reading of the plan in "Design review", section "Second review". The VMIR feed, the phase margin over load and the probe-break pairs are built in this release. The start-up limit is not built yet.
 
-**VMIR feed.** The adaptive part of M1R's current must not be drawn from the EA. On a 0.1 to 5 mA step it rises from about 3 to 24 µA and would discharge C1 (about 15 pF) at about 1.4 V/µs, pulling VMIR and VOUT down by up to about 70 mV before the outer loop responds. The adaptive part is fed into VMIR from VIN by a PMOS mirror matched to the sense path (MPF), and the EA supplies only the constant part. The feed is a further branch of the sense path and lies on the VG side of the main-loop break. The model's undershoot estimate does not include the movement of VMIR yet.
+**VMIR feed.** The adaptive part of M1R's current must not be drawn from the EA. On a 0.1 to 5 mA step it rises from about 3 to 24 µA and would discharge C1 (about 15 pF) at about 1.4 V/µs, pulling VMIR and VOUT down by up to about 70 mV before the outer loop responds. The adaptive part is fed into VMIR from VIN by a PMOS mirror matched to the sense path (MPF), and the EA supplies only the constant part. The feed is a further branch of the sense path and lies on the VG side of the main-loop break. The model's undershoot estimate adds the fall of VMIR over the 100 ns edge, the change of M1R's current less MPF's between the load ends into C1 (vmir_drop_mv in sizing/ldo.json). It is a rise of 168 to 191 mV over the corners, because MPF outgrows M1R by about 4 µA at 5 mA and the EA has to sink the difference.
 
 **Phase margin over load.** With an adaptive ratio linear in load, the pole-to-crossover ratio is lowest between the load ends. At 0.5 mA the internal poles have risen 2.1 times and the crossover 3 times, so six poles placed at 7 times the crossover fall to about 5 times. By that estimate the margin drops to about 28 degrees while both end-point rows still pass. The loop testbench therefore probes each loop at the log-spaced loads of the model's sweep from 0.1 to 5 mA. The lowest margin among the loads up to the geometric middle of the range (about 0.71 mA, 0.1 mA included) is printed as pm_*_light, and the lowest among the loads from the middle up to 5 mA as pm_*_heavy. The sizing judges the same two figures.
 
-**Start-up peak.** While FB is low during start-up, VMIR runs towards its upper limit. VOUT reaches 1.2 V only when VIN is near 2.2 V, and the outer loop then needs 0.5 µs or more to pull VMIR back. We estimate that VOUT can overshoot to 1.5 V or more, and the sg13_lv devices of the second chip sit directly on VOUT. VMIR is to be limited during start-up by a soft start of the reference path or by a clamp. In this release it has no limit: the EA's follower MEAF can only sink, so while FB is low MEAFT and MPF pull VMIR towards VIN. The limit comes with the start-up testbench. The start-up testbench prints the peak of VOUT over the whole run at both load ends as startup.vout_peak_v. Our own configuration judges it with the row startup_peak, at most 1.32 V. This is the 1.2 V that the kit names for its thin-oxide logic devices ("SG13G2 Process Specification", section 1 "General Information") plus 10 %. It stays below the VGS of at most 1.65 V at 125 °C that the same document states for the thin-oxide NMOS and PMOS (sections 2.1 "NMOS" and 2.2 "PMOS"). The 10 ns maximum step of the start-up testbench is short enough for an overshoot that lasts 0.5 µs or more.
+**Start-up peak.** While FB is low during start-up, VMIR runs towards its upper limit. VOUT reaches 1.2 V only when VIN is near 2.2 V, and the outer loop then needs 0.5 µs or more to pull VMIR back. We estimate that VOUT can overshoot to 1.5 V or more, and the sg13_lv devices of the second chip sit directly on VOUT. VMIR is to be limited during start-up by a soft start of the reference path or by a clamp. In this release it has no limit: the EA's follower MEAF can only sink, so while FB is low MEAFT and MPF pull VMIR towards VIN. The start-up testbench shows the peak at 1.53 to 1.96 V over the corners, reached during the VIN ramp, and the limit is still to be built. The start-up testbench prints the peak of VOUT over the whole run at both load ends as startup.vout_peak_v. Our own configuration judges it with the row startup_peak, at most 1.32 V. This is the 1.2 V that the kit names for its thin-oxide logic devices ("SG13G2 Process Specification", section 1 "General Information") plus 10 %. It stays below the VGS of at most 1.65 V at 125 °C that the same document states for the thin-oxide NMOS and PMOS (sections 2.1 "NMOS" and 2.2 "PMOS"). The 10 ns maximum step of the start-up testbench is short enough for an overshoot that lasts 0.5 µs or more.
 
 **Probe-break pairs.** Every row is judged on the extracted netlist, where a break inside ldo would be a closed net. Each break therefore comes out of ldo as a pair of ports (VG_DRV and VG, X_DRV and X, EA_DRV and VMIR). The pair is joined by metal in the parent cell and by a 0 V source in every testbench other than the loop testbench. The model will include the parasitics of both ports of each pair once the layout exists. X lies inside the E-SSF, so ldo_essf and ldo_essf_adaptive bring out the X_DRV and X pair too, and the essf testbench joins them by a 0 V source.
 
 Results on the schematic
 ------------------------
 
-The figures below come from ``signoff run signoff/ldo.toml`` (signoff 1.6c) of 2026-12-24 on netlist/ldo.spice as committed with this section, at the five corners and in 40 mismatch samples at tt. signoff runs a row that has samples in those samples only, so each such row has a stretch row of our own (ROW_corners) that prints the same figure at the five corners without mismatch. Margin is the distance to the nearer limit. Every row of ldo is judged on its schematic item, because the layout of ldo is not drawn yet.
+The figures below come from ``signoff run signoff/ldo.toml --only spec`` (signoff 1.6c) of 2026-12-24 on commit bb53159, at the five corners and in 40 mismatch samples at tt. signoff runs a row that has samples in those samples only, so each such row has a stretch row of our own (ROW_corners) that prints the same figure at the five corners without mismatch. The corner figures of startup and startup_peak come from ``signoff sim signoff/ldo.toml startup --schematic --samples 0`` on the same netlist. Margin is the distance to the nearer limit. Every row of ldo is judged on its schematic item, because the layout of ldo is not drawn yet.
 
 ======================== =============== ========================= ========================= ========= ======
 row                      limit           worst in 40 samples (tt)  worst at the five corners margin    status
 ======================== =============== ========================= ========================= ========= ======
-vout                     1.164..1.236 V  1.2232 V (sample 14)      1.2071 V (ss_cold)        12.8 mV   met
-load_regulation          ≤ 15 mV         1.224 mV (sample 21)      1.245 mV (ss_cold)        13.8 mV   met
-pm_light                 ≥ 45°           58.1° (sample 26)         64.3° (ff_cold)           13.1°     met
-pm_heavy                 ≥ 45°           73.5° (sample 17)         69.8° (ff_cold)           24.8°     met
-pm_ea_light              ≥ 45°           66.3° (sample 26)         70.7° (ff_cold)           21.3°     met
-pm_ea_heavy              ≥ 45°           81.0° (sample 10)         81.3° (ff_cold)           36.0°     met
-pm_essf_light            ≥ 45°           74.5° (sample 14)         74.5° (ff_hot)            29.5°     met
-pm_essf_heavy            ≥ 45°           78.8° (sample 3)          78.2° (ff_cold)           33.2°     met
-psr_10k                  ≤ −35 dB        −63.2 dB (sample 17)      −61.8 dB (ss_cold)        26.8 dB   met
-iq                       ≤ 150 µA        138.1 µA (sample 7)       132.1 µA (ff_cold)        11.9 µA   met
-ugf_light_model          ≤ 30 %                                    18.0 % (ss_cold)          12.0 %    met
-ugf_heavy_model          ≤ 30 %                                    32.9 % (ff_cold)          −2.9 %    missed
-psr_worst                ≤ −15 dB                                  −14.2 dB (ss_hot)         −0.8 dB   missed (stretch)
-noise                    none                                      79.0 µVrms (ss_hot)                 stretch
-ground_current_full_load none                                      1459 µA (ff_cold)                   stretch
+vout                     1.164..1.236 V  1.2153 V (sample 40)      1.2071 V (ss_cold)        20.7 mV   met
+load_regulation          ≤ 15 mV         1.361 mV (sample 24)      1.226 mV (ss_cold)        13.6 mV   met
+pm_light                 ≥ 45°           69.2° (sample 35)         72.6° (ff_cold)           24.2°     met
+pm_heavy                 ≥ 45°           75.1° (sample 17)         71.7° (ff_cold)           26.7°     met
+pm_ea_light              ≥ 45°           85.9° (sample 26)         86.1° (ff_cold)           40.9°     met
+pm_ea_heavy              ≥ 45°           87.3° (sample 14)         87.4° (ff_cold)           42.3°     met
+pm_essf_light            ≥ 45°           70.2° (sample 33)         73.1° (ff_hot)            25.2°     met
+pm_essf_heavy            ≥ 45°           77.5° (sample 33)         76.4° (ff_cold)           31.4°     met
+psr_10k                  ≤ −35 dB        −59.5 dB (sample 38)      −57.6 dB (ss_hot)         22.6 dB   met
+iq                       ≤ 150 µA        142.9 µA (sample 7)       137.2 µA (ff_cold)        7.1 µA    met
+ugf_light_model          ≤ 30 %                                    22.3 % (ss_cold)          7.7 %     met
+ugf_heavy_model          ≤ 30 %                                    26.0 % (ff_cold)          4.0 %     met
+startup                  1.164..1.236 V  1.1888 V (sample 3)       1.2010 V (ff_hot)         24.8 mV   no value in 4 samples
+startup_peak             ≤ 1.32 V        1.816 V (sample 26)       1.958 V (ss_cold)         −638 mV   missed
+undershoot               ≤ 60 mV         340.7 mV (sample 35)      360.9 mV (ff_hot)         −301 mV   missed
+overshoot                ≤ 60 mV                                   1754 mV (ss_hot)          −1694 mV  missed (stretch)
+psr_worst                ≤ −15 dB                                  −13.7 dB (ss_hot)         −1.3 dB   missed (stretch)
+line_step                none                                      11.2 mV (ss_hot)                    stretch
+noise                    none                                      78.7 µVrms (ss_hot)                 stretch
+ground_current_full_load none                                      1592 µA (ff_cold)                   stretch
+response_time            none                                      9.90 ns (ff_hot)                    stretch
+figure_of_merit          none                                      265 ps (ff_hot)                     stretch
 ======================== =============== ========================= ========================= ========= ======
 
-ugf_heavy_model stays on signoff/pending with its figure. The output-pole-dominant prediction A·gmP/(2π·CL) leaves out the sense path, which in the nodal model raises the main loop's crossover at 5 mA from 23 to 31 MHz at tt. psr_worst misses at ss_hot (−14.2 dB) and ss_cold (−14.8 dB) and holds at the other corners. The rows rout_essf, rout_ssf and the stretch rows of the buffers at the full-load bias are in section "Buffers as sized".
+The start-up testbench gives no value in 4 of the 40 samples at tt, where ngspice stops on a time step too small near the end of the ramp while the regulator rings with VR above VIN. The rows undershoot, startup and startup_peak stay on signoff/pending with these figures, and "Undershoot study" records the attempts on the undershoot. psr_worst misses at ss_hot and ss_cold and holds at the other corners. The rows rout_essf, rout_ssf and the stretch rows of the buffers at the full-load bias are in section "Buffers as sized".
 
-The faults x_compensation_removed and metal_spacing are caught in the same run. Without CX, pm_essf_heavy falls to −7.3° to −2.3° over the 40 samples. One run of each testbench at tt on the schematic, with signoff's own set-up included, takes 3.2 s (dc), 11.2 s (loop), 1.9 s (psr), 1.8 s (iq) and 1.8 s (noise) with ``signoff sim ... --samples 0``. The whole spec check took 109 s and the faults 157 s on 8 cores.
+**Response time and figure of merit.** With the letter's definitions ("A 312 ps response-time LDO with enhanced super source follower in 28 nm CMOS", section "Simulation results", equation (3)) and C the whole on-chip capacitance of the block (137.2 pF, CL and every cap_cmim inside ldo), the load_step testbench gives T_R = 8.64 ns and FOM = 223 ps at tt (IQ 129 µA, IMAX 5 mA), against the letter's 312 ps and 3.12 ps from 120 pF, 26 mV, 10 mA and 100 µA, which tests/test_figures.py reproduces.
+
+**Run times.** One run of each testbench at tt on the schematic, with signoff's own set-up included, takes 3.2 s (dc), 11.2 s (loop), 1.9 s (psr), 1.8 s (iq) and 1.8 s (noise) with ``signoff sim ... --samples 0`` on commit 58640e4. The transient testbenches took 42 to 54 s (load_step, while the design as sized still rang), 3.9 s (line_step) and 12.9 s (startup) on commit 76685d2. The spec check of the run above took 256 s on 8 cores.
