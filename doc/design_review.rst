@@ -123,7 +123,7 @@ These four cases came from reading the plan and the specification. Nothing was s
      - high
      - M1R's adaptive current is drawn from the EA output. On a 0.1 to 5 mA step it rises 8-fold (about 3 to 24 µA) and discharges C1 (15 pF) at about 1.4 V/µs. VMIR, and VOUT with it, falls by up to about 70 mV before the outer loop (100 to 300 kHz crossover) corrects it. This comes on top of the 45 mV dynamic budget of the 60 mV row, and none of the three planned undershoot attempts acts on VMIR.
      - The adaptive part of M1R's current is fed into VMIR from VIN through a PMOS mirror matched to the sense path, and the EA supplies only the constant part. The movement of VMIR is counted in the undershoot budget.
-     - load_step testbench (row undershoot, and vmir_dev_mv, the largest move of VMIR from its value at each edge), and the model's undershoot estimate with the fall of VMIR (vmir_drop_mv)
+     - load_step testbench (row undershoot, and vmir_dev_mv, the largest move of VMIR from its value at each edge), the model's undershoot estimate with the fall of VMIR (vmir_drop_mv), and tests/test_undershoot_estimate.py, which holds VMIR's move at tt to the row undershoot and is a listed miss
      - not met: MPF feeds M1R's adaptive current into VMIR, but it outgrows M1R by about 4 µA at 5 mA, and VMIR moves by 438 to 694 mV over the corners in the load_step testbench, far beyond the budget. The row undershoot misses ("Undershoot study")
    * - S2
      - high

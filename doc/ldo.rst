@@ -261,4 +261,4 @@ The start-up testbench gives no value in 4 of the 40 samples at tt, where ngspic
 
 **Response time and figure of merit.** With the letter's definitions ("A 312 ps response-time LDO with enhanced super source follower in 28 nm CMOS", section "Simulation results", equation (3)) and C the whole on-chip capacitance of the block (137.2 pF, CL and every cap_cmim inside ldo), the load_step testbench gives T_R = 8.64 ns and FOM = 223 ps at tt (IQ 129 µA, IMAX 5 mA), against the letter's 312 ps and 3.12 ps from 120 pF, 26 mV, 10 mA and 100 µA, which tests/test_figures.py reproduces.
 
-**Run times.** One run of each testbench at tt on the schematic, with signoff's own set-up included, takes 3.2 s (dc), 11.2 s (loop), 1.9 s (psr), 1.8 s (iq) and 1.8 s (noise) with ``signoff sim ... --samples 0`` on commit 58640e4. The transient testbenches took 42 to 54 s (load_step, while the design as sized still rang), 3.9 s (line_step) and 12.9 s (startup) on commit 76685d2. The spec check of the run above took 256 s on 8 cores.
+**Run times.** One run of each testbench at tt on the schematic, with signoff's own set-up included, takes 3.2 s (dc), 11.2 s (loop), 1.9 s (psr), 1.8 s (iq) and 1.8 s (noise) with ``signoff sim ... --samples 0`` on commit 58640e4. The transient testbenches take 18.8 s (load_step), 4.6 s (line_step) and 11.6 s (startup) in the same way on commit bb53159, one core each while other runs shared the machine. On commit 76685d2, while the design still rang, one load_step run took 42 to 54 s. The spec check of the run above took 256 s on 8 cores.

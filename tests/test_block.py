@@ -85,6 +85,29 @@ def test_without_the_vr_clamp_only_ca2_mrd_and_mnrd_touch_vr(chip):
     assert on_vr == ["CA20", "CA21", "MNRD", "MRD"]
 
 
+def test_vg_boost_is_drawn_from_the_choices(report):
+    choices = block.Choices()
+    top = _top(report)
+    pins = lambda name: tuple(top[name]["pins"][pin] for pin in "dgsb")
+    assert pins("MB") == ("VG", "VBF", "VOUT", "VSS") and top["MB"]["ng"] == choices.boost_fingers
+    assert pins("MBR") == ("VBD", "VBD", "VMIR", "VSS") and top["MBR"]["ng"] == 1
+    assert top["MB"]["l_um"] == top["MBR"]["l_um"] == 1.0
+    assert pins("MPBB") == ("VBD", "PB0", "VIN", "VIN") and top["MPBB"]["l_um"] == choices.boost_bias_l_um
+    assert pins("MPBC") == ("VG", "PB0", "VIN", "VIN")
+    assert top["MPBC"]["w_um"] == pytest.approx(11.25 * choices.boost_balance_share)
+    assert top["RB"]["ohm"] == choices.boost_filter_ohm and top["CB"]["pf"] == choices.boost_filter_pf
+
+
+def test_without_the_vg_boost_nothing_but_the_e_ssf_and_mp_touch_vg(chip):
+    import dataclasses
+    choices = dataclasses.replace(block.Choices(), vg_boost=False)
+    design = block.Block(chip, (3.25, 11.25), 1.0, choices)
+    top = _top(size.block_report(chip, "chips/uc1.toml", design))
+    assert not {"MB", "MBR", "MPBB", "MPBC", "RB", "CB"} & set(top)
+    nets = lambda pins: pins.values() if isinstance(pins, dict) else pins
+    assert not [name for name, device in top.items() if "VG" in nets(device["pins"]) and "cell" not in device]
+
+
 def test_every_mos_has_a_path_into_the_bench(report):
     paths = dict((name, path) for name, path, _ in size.mos_paths(report))
     assert paths["xpass/MP"] == "n.xdut.xpass.xmp.nsg13_hv_pmos"

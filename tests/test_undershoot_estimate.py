@@ -1,5 +1,6 @@
 import json
 import re
+import tomllib
 
 import pytest
 
@@ -56,12 +57,27 @@ def printed(log, name):
     return float(found[0])
 
 
-def test_estimate_against_the_load_step_bench(tmp_path):
+@pytest.fixture(scope="module")
+def load_step_log(tmp_path_factory):
     chip = chips.load(CHIP, ROOT)
     corner = chip.corner(CORNER)
     kit = Kit(chip.kit)
-    result = spice.run(load_step_deck(kit, corner), kit, tmp_path / CORNER)
-    measured = printed(result.log, "undershoot_mv")
+    return spice.run(load_step_deck(kit, corner), kit, tmp_path_factory.mktemp("load_step") / CORNER).log
+
+
+def test_estimate_against_the_load_step_bench(load_step_log):
+    measured = printed(load_step_log, "undershoot_mv")
     estimate = json.loads(SIZING.read_text())["predictions"][CORNER]["undershoot_estimate_mv"]
     print(f"{CORNER}: estimate {estimate:.1f} mV, load-step bench {measured:.1f} mV")
     assert within(estimate, measured), (estimate, measured)
+
+
+# Listed miss (S1 of the design review): MPF outgrows M1R by about 4 uA at 5 mA and the EA answers in
+# microseconds, so VMIR moves by about 0.5 V at tt.
+@pytest.mark.xfail(strict=True, reason="VMIR moves by about 0.5 V on the load step")
+def test_vmir_stays_within_the_undershoot_row(load_step_log):
+    rows = tomllib.loads((ROOT / "signoff" / "ldo.limits.toml").read_text())["spec"]
+    limit = next(row["max"] for row in rows if row["name"] == "undershoot")     # VOUT follows VMIR
+    moved = printed(load_step_log, "vmir_dev_mv")
+    print(f"{CORNER}: VMIR moves by {moved:.1f} mV on the load step")
+    assert moved <= limit
