@@ -1,6 +1,6 @@
 PDK_ROOT ?= /opt/pdk
 CHIP ?= chips/uc1.toml
-CELLS := ldo_essf ldo_ssf
+CELLS := ldo_essf ldo_ssf ldo_pass ldo_cap
 JOBS ?= $(shell nproc)
 
 # PYTHON ENVIRONMENT
@@ -49,6 +49,14 @@ layout: $(GDS)
 build/gds/%.gds: layout/%.py layout/analog.py sizing/%.json
 	@mkdir -p build/gds
 	klayout -zz -r layout/$*.py
+
+build/gds/ldo_pass.gds: layout/ldo_pass.py layout/wide.py layout/blocks.py layout/analog.py sizing/ldo.json
+	@mkdir -p build/gds
+	klayout -zz -r layout/ldo_pass.py
+
+build/gds/ldo_cap.gds: layout/ldo_cap.py layout/passive.py layout/blocks.py sizing/ldo.json
+	@mkdir -p build/gds
+	klayout -zz -r layout/ldo_cap.py
 
 test: $(SETUP) tables layout
 	$(PYTHON) -m pytest -q

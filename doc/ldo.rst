@@ -225,6 +225,32 @@ These rules come from the second reading of the plan in "Design review", section
 
 **Probe-break pairs.** Every row is judged on the extracted netlist, where a break inside ldo would be a closed net. Each break therefore comes out of ldo as a pair of ports (VG_DRV and VG, X_DRV and X, EA_DRV and VMIR). The pair is joined by metal in the parent cell and by a 0 V source in every testbench other than the loop testbench. The model will include the parasitics of both ports of each pair once the layout exists. X lies inside the E-SSF, so ldo_essf and ldo_essf_adaptive bring out the X_DRV and X pair too, and the essf testbench joins them by a 0 V source.
 
+Layout
+------
+
+The layout is drawn by KLayout Python generators in layout/, one for each cell, from the sizes in the sizing files. Every cell brings its pins to an edge of its outline, so that a parent can reach them from a routing channel. Cells of the lower line (transistors and resistors) have their pins on Metal3 at the top edge, and MIM cells have theirs on Metal5 at the bottom edge. Metal4 is kept free in every cell for the channel of the top cell. Supply and output lines are sized by the current they carry, with our own rating of 1 mA for each µm of width on Metal1 to Metal5 and 0.1 mA for each cut, which layout/blocks.py holds.
+
+========== ============================================================= ================ ================
+cell       drawn as                                                      outline          area (signoff)
+========== ============================================================= ================ ================
+ldo_pass   MP in four rows of 2 µm fingers, MPS and MPS2 as single       39.18 × 38.68 µm 1404 µm²
+           fingers inside the third row between MP fingers, one NWell
+           in a closed ntap ring on VIN, a closed ptap ring outside it
+ldo_cap    13 cmim units of 71.56 µm in a 4 × 4 grid, plates joined on    293.04 × 301.34  87411 µm²
+           Metal5 and TopMetal1, PLUS and MINUS pins 5 µm wide           µm
+ldo_essf   the row engine's two rows, ports on Metal3 columns at the      64.38 × 23.50 µm 1513 µm²
+           top edge
+ldo_ssf    as ldo_essf                                                   36.78 × 20.95 µm 771 µm²
+========== ============================================================= ================ ================
+
+The areas are signoff's figures from ``signoff run signoff/ldo.toml --only drc,lvs,pex`` on the commit that added ldo_pass and ldo_cap, where drc, lvs and pex passed for all four cells. In ldo_pass the farthest P+ point lies 13.09 µm from the ntap ring (LU.a, 20 µm), both rings are 1 µm of Activ under 0.84 µm of Metal1, and the device's P+ keeps 1.30 µm from the ntap ring at the sides. Each row of MP has its own Metal2 source and drain buses for its share of the 5 mA, and Metal3 trunks 5.2 µm wide carry the whole current to the VIN and VOUT pins. The extracted ldo_pass holds 127 devices, one for each finger.
+
+The resistors are drawn as straight rppd segments in series, joined on Metal1, with a ptap strip for the substrate terminal. signoff's lvs merges series resistors and does not compare resistor bodies. Each segment adds its contact heads, so the drawn resistors come out 1.1 to 1.4 % above a single body of the schematic's length (RB 198.1 kΩ against 195.5 kΩ, RLS 39.62 kΩ against 39.20 kΩ and R2 118.9 kΩ against 117.3 kΩ, from ``signoff extract`` and one ngspice .op at typical models). The MIM and resistor blocks of ldo (CA2, CC, C1, CF, CF2, CB, CLS, CX, RF, RF2, RB, RLS, R1 and R2) passed drc, lvs and pex one by one against small test netlists, but they are not yet placed.
+
+Our own checks in checks/ run in ``make test`` on every cell that make builds: guard_ring.py on ldo_pass (a closed ntap loop with a closed Metal1 loop and contacts on every side around the PMOS with the most fingers and its well mates), latchup.py (LU.b, every N+ point outside an NWell within 20 µm of a contacted substrate tie, measured by growing the ties) and wide_metal.py (M1.e, M1.f, Mn.e, Mn.f and TM2.bR). On the cells as built, ldo_pass has its ring 1.000 µm wide at 1.300 µm from the device with 1116 contacts, the worst LU.b point is in ldo_essf at 18.171 µm from a tie, and the worst wide-metal margin is +0.160 µm (M2.e in ldo_essf). The wide-metal check agreed with the kit's DRC deck at all 28 planted cases. The latch-up check is stricter than the deck, which flags only N+ that lies wholly beyond the reach, and agreed with it where both define LU.b alike. The guard-ring check was compared with a hand measurement of the drawn rings.
+
+The top cell ldo is not drawn yet. The placer, the cells of the remaining transistors with interdigitated and common-centroid matched groups, and the channel router are still to come, so every row of ldo is still judged on its schematic.
+
 Results on the schematic
 ------------------------
 

@@ -23,7 +23,7 @@ LAYERS = {
     "NWell": (31, 0),
     "ThickGateOx": (44, 0),
 }
-LABEL_LAYER = (10, 25)     # Metal2 text
+LABEL_LAYER = (30, 25)     # Metal3 text
 
 # RULES AND PITCHES (um)
 GRID = 0.005
@@ -42,6 +42,7 @@ TRACK_OVERHANG = 0.20
 TRACK_MIN_LENGTH = 1.00
 COLUMN_WIDTH = 0.30
 COLUMN_PITCH = 0.60
+PIN_LENGTH = 1.00          # port column above the top row's channel
 GATE_BAR_GAP = 0.20        # Activ to poly bar
 GATE_BAR_HEIGHT = CONT + 2 * POLY_CONT_ENCLOSURE
 CHANNEL_GAP = 0.50         # row outline to first track
@@ -425,7 +426,8 @@ class Cell:
         self.layers = {key: self.layout.layer(*value) for key, value in LAYERS.items()}
         self.label_layer = self.layout.layer(*LABEL_LAYER)
         self.rows = []
-        self.metal = {}        # (layer, net): Region, where the labels go
+        self.metal = {}        # (layer, net): Region
+        self.pins = {}         # port: label spot on the top edge
 
     def row(self, order, flip=False):
         row = Row(self, order, flip)
@@ -472,7 +474,7 @@ class Cell:
         wanted = []
         for net in sorted(set(n for channel in self.channels for n in channel.nets)):
             homes = [channel for channel in self.channels if net in channel.nets]
-            if len(homes) < 2:
+            if len(homes) < 2 and net not in self.ports:
                 continue
             xs = sorted(pin[1] for channel in homes for pin in channel.pins if pin[0] == net)
             wanted.append((xs[len(xs) // 2], net))
@@ -495,6 +497,7 @@ class Cell:
             else:
                 row.offset = cursor - low
             cursor += high - low + ROW_GAP
+        self.top_edge = cursor - ROW_GAP + PIN_LENGTH
 
     def to_global(self, row, x, y):
         return x, (row.offset - y if row.flip else row.offset + y)
@@ -629,17 +632,23 @@ class Cell:
                         points.append((self.to_global(row, x, y)[1], width))
             low = min(y - w / 2 for y, w in points)
             high = max(y + w / 2 for y, w in points)
+            if net in self.ports:
+                high = self.top_edge
+                self.pins[net] = (x, high - PIN_LENGTH / 2)
             self.add("Metal3", box(x - COLUMN_WIDTH / 2, low, x + COLUMN_WIDTH / 2, high), net)
             for y, width in points:
                 self.vias(None, "Via2", x - COLUMN_WIDTH / 2, y - width / 2, x + COLUMN_WIDTH / 2, y + width / 2)
 
     def draw_labels(self):
+        """Each port on its Metal3 column where the column meets the cell's top edge."""
         for port in self.ports:
-            region = self.metal.get(("Metal2", port))
-            if region is None or region.is_empty():
-                raise LayoutError("port %s has no Metal2 to carry its label" % port)
-            spot = next(iter(region.merged().each())).bbox().center()
-            self.top.shapes(self.label_layer).insert(pya.Text(port, pya.Trans(spot.x, spot.y)))
+            if port not in self.pins:
+                raise LayoutError("port %s has no column to carry its label" % port)
+            x, y = self.pins[port]
+            self.top.shapes(self.label_layer).insert(pya.Text(port, pya.Trans(dbu(x), dbu(y))))
+        top = um(self.top.bbox().top)
+        if top > self.top_edge + 1e-6:
+            raise LayoutError("%s reaches %.3f um, above its pins' edge at %.3f um" % (self.name, top, self.top_edge))
 
     # OUTPUT
     def write(self):

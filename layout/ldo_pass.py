@@ -1,0 +1,70 @@
+import json
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import blocks
+import wide
+from blocks import LayoutError
+
+NAME = "ldo_pass"
+SUBSTRATE = "VSS"
+PIN_AMPS = 5.2e-3          # VIN and VOUT, as the top cell rates them
+
+
+def read_cell(path, name):
+    try:
+        with open(path) as handle:
+            data = json.load(handle)
+    except OSError as error:
+        raise LayoutError("cannot read sizing file %s: %s" % (path, error))
+    except ValueError as error:
+        raise LayoutError("sizing file %s is not JSON: %s" % (path, error))
+    cells = data.get("cells") if isinstance(data, dict) else None
+    if not isinstance(cells, list):
+        raise LayoutError("sizing file %s has no cell list" % path)
+    found = [cell for cell in cells if isinstance(cell, dict) and cell.get("name") == name]
+    if len(found) != 1:
+        raise LayoutError("sizing file %s lists cell %s %d times" % (path, name, len(found)))
+    cell = found[0]
+    ports = cell.get("ports")
+    if not isinstance(ports, list) or not ports or not all(isinstance(port, str) and port for port in ports):
+        raise LayoutError("cell %s in %s has no port list" % (name, path))
+    if not isinstance(cell.get("devices"), list):
+        raise LayoutError("cell %s in %s has no device list" % (name, path))
+    try:
+        loads = data["bench"]["loads_a"]
+        full_load = max(loads)
+    except (KeyError, TypeError, ValueError):
+        raise LayoutError("sizing file %s gives no load currents" % path)
+    return ports, cell["devices"], full_load
+
+
+root = blocks.repo_root(globals())
+sizing = globals().get("sizing") or os.path.join(root, "sizing", "ldo.json")
+ports, devices, full_load = read_cell(sizing, NAME)
+
+# FULL-LOAD CURRENTS
+# The load current flows in the widest device, and each copy carries its share by finger count.
+main = max(devices, key=lambda entry: entry.get("ng", 0) if isinstance(entry, dict) else 0)
+amps = {}
+for entry in devices:
+    if not isinstance(entry, dict) or not isinstance(entry.get("ng"), int) or "name" not in entry:
+        raise LayoutError("cell %s has a device without a name or finger count" % NAME)
+    amps[entry["name"]] = full_load * entry["ng"] / main["ng"]
+
+layout = blocks.new_layout()
+block = wide.wide_array(layout, NAME, devices, amps, pin_amps={"VIN": PIN_AMPS, "VOUT": PIN_AMPS},
+                        substrate=SUBSTRATE)
+
+missing = [port for port in ports if not block.pins_of(port)]
+if missing:
+    raise LayoutError("%s draws no pin for %s" % (NAME, " ".join(missing)))
+
+blocks.label_pins(block)
+blocks.write(block, globals())
+print("%s: rows %s, %d ntap bands, farthest P+ %.2f um from an ntap at (%.2f, %.2f)"
+      % (NAME, block.rows, block.bands, block.reach, block.reach_spot[0], block.reach_spot[1]))
+for pin in block.pins:
+    print("  pin %-5s %s x %.2f to %.2f um, y %.2f to %.2f um" % (pin.net, pin.layer, pin.box[0], pin.box[2],
+                                                                   pin.box[1], pin.box[3]))

@@ -15,7 +15,7 @@ make test     # pytest, including the layout generators
 
 The first `make` creates the virtual environment build/venv with `python3 -m venv`, installs the packages listed in pyproject.toml into it and puts the repository on its path. The environment is made once and reused, and it is refreshed only when pyproject.toml changes. `make` then builds the gm/ID tables, sizes the cells and writes their netlists, benches and layouts. `make test` brings the tables and layouts up to date and runs pytest in the same environment. `make PYTHON=...` uses another interpreter and skips the environment, and `make JOBS=3` runs at most three ngspice processes at a time (the default is one per core). `make benchmark` times the loop model's sweep of the three loops against the ngspice loop testbench at every corner and prints the ratio of the two times and their largest disagreement; it is not part of the tests.
 
-The rest comes with the machine: Python 3.11 or newer with venv, ngspice 45 with OSDI, KLayout, Magic and Netgen, the ihp-sg13g2 kit under $PDK_ROOT (default /opt/pdk), and `signoff`, the sign-off command. Every Python package that the project imports (numpy, scipy and pytest) is served by PyPI, so no substitute is used. `.ci/run` runs the two commands above, fails if the sizing reports, netlists or benches differ from the committed ones, and then runs `signoff run signoff/ldo.toml`.
+The rest comes with the machine: Python 3.11 or newer with venv, ngspice 45 with OSDI, KLayout, Magic and Netgen, the ihp-sg13g2 kit under $PDK_ROOT (default /opt/pdk), and `signoff`, the sign-off command. Every Python package that the project imports (numpy, scipy, klayout for our own layout checks, and pytest) is served by PyPI, so no substitute is used. `.ci/run` runs the two commands above, fails if the sizing reports, netlists or benches differ from the committed ones, and then runs `signoff run signoff/ldo.toml`.
 
 ## Sign-off
 
@@ -30,7 +30,8 @@ The rest comes with the machine: Python 3.11 or newer with venv, ngspice 45 with
 | sizing/ | sizing reports written by `omegapole size`, with the predictions for each corner |
 | netlist/ | cell netlists written by `omegapole emit` |
 | benches/ | signoff benches (written by `omegapole emit`) and their post scripts |
-| layout/ | KLayout Python generators, one per cell |
+| layout/ | KLayout Python generators, one per cell, and the primitives they share (row engine, wide array, MIM and rppd blocks) |
+| checks/ | our own layout checks: the guard ring around MP, latch-up reach LU.b and the wide-metal spacing rules |
 | signoff/ | signoff configuration, the locked limits and the pending list |
 | tests/ | pytest, with tests/cases (our inputs), tests/fixtures (files from elsewhere) and tests/faults (patches) |
 | doc/ | design notes, the design review and the undershoot study |
