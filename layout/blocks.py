@@ -1,3 +1,4 @@
+import json
 import math
 import os
 
@@ -69,6 +70,28 @@ def snap(value):
 def width_for(amps, layer="Metal2"):
     """Line width that carries a DC current within our rating, never under the layer's minimum."""
     return max(MIN_WIDTH[layer], snap(math.ceil(amps / AMPS_PER_UM / GRID) * GRID))
+
+
+# SIZING FILE
+def read_cell(path, name):
+    """The whole sizing file and the entry of one cell in its list of cells."""
+    try:
+        with open(path) as handle:
+            data = json.load(handle)
+    except OSError as error:
+        raise LayoutError("cannot read sizing file %s: %s" % (path, error))
+    except ValueError as error:
+        raise LayoutError("sizing file %s is not JSON: %s" % (path, error))
+    cells = data.get("cells") if isinstance(data, dict) else None
+    if not isinstance(cells, list):
+        raise LayoutError("sizing file %s has no list of cells" % path)
+    found = [entry for entry in cells if isinstance(entry, dict) and entry.get("name") == name]
+    if len(found) != 1:
+        raise LayoutError("sizing file %s lists cell %s %d times" % (path, name, len(found)))
+    devices = found[0].get("devices")
+    if not isinstance(devices, list) or not devices:
+        raise LayoutError("cell %s in %s has no devices" % (name, path))
+    return data, found[0]
 
 
 # PINS AND BLOCKS

@@ -1,4 +1,3 @@
-import json
 import os
 import sys
 
@@ -13,25 +12,10 @@ PIN_AMPS = 5.2e-3          # VIN and VOUT, as the top cell rates them
 
 
 def read_cell(path, name):
-    try:
-        with open(path) as handle:
-            data = json.load(handle)
-    except OSError as error:
-        raise LayoutError("cannot read sizing file %s: %s" % (path, error))
-    except ValueError as error:
-        raise LayoutError("sizing file %s is not JSON: %s" % (path, error))
-    cells = data.get("cells") if isinstance(data, dict) else None
-    if not isinstance(cells, list):
-        raise LayoutError("sizing file %s has no cell list" % path)
-    found = [cell for cell in cells if isinstance(cell, dict) and cell.get("name") == name]
-    if len(found) != 1:
-        raise LayoutError("sizing file %s lists cell %s %d times" % (path, name, len(found)))
-    cell = found[0]
+    data, cell = blocks.read_cell(path, name)
     ports = cell.get("ports")
     if not isinstance(ports, list) or not ports or not all(isinstance(port, str) and port for port in ports):
         raise LayoutError("cell %s in %s has no port list" % (name, path))
-    if not isinstance(cell.get("devices"), list):
-        raise LayoutError("cell %s in %s has no device list" % (name, path))
     try:
         loads = data["bench"]["loads_a"]
         full_load = max(loads)

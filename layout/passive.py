@@ -1,4 +1,3 @@
-import json
 import math
 
 import pya
@@ -32,23 +31,7 @@ WIRE = 0.46
 # SIZING FILE
 def cell_devices(path, cell):
     """The device entries of one cell of a sizing file that holds a list of cells."""
-    try:
-        with open(path) as handle:
-            data = json.load(handle)
-    except OSError as error:
-        raise LayoutError("cannot read sizing file %s: %s" % (path, error))
-    except ValueError as error:
-        raise LayoutError("sizing file %s is not JSON: %s" % (path, error))
-    cells = data.get("cells") if isinstance(data, dict) else None
-    if not isinstance(cells, list):
-        raise LayoutError("sizing file %s has no list of cells" % path)
-    found = [entry for entry in cells if isinstance(entry, dict) and entry.get("name") == cell]
-    if len(found) != 1:
-        raise LayoutError("sizing file %s lists cell %s %d times" % (path, cell, len(found)))
-    devices = found[0].get("devices")
-    if not isinstance(devices, list) or not devices:
-        raise LayoutError("cell %s in %s has no devices" % (cell, path))
-    return devices
+    return blocks.read_cell(path, cell)[1]["devices"]
 
 
 def pick(devices, names):
