@@ -1,6 +1,6 @@
 PDK_ROOT ?= /opt/pdk
 CHIP ?= chips/uc1.toml
-CELLS := ldo_essf ldo_ssf ldo_pass ldo_cap
+CELLS := ldo_essf ldo_ssf ldo_pass ldo_cap ldo
 JOBS ?= $(shell nproc)
 
 # PYTHON ENVIRONMENT
@@ -18,9 +18,9 @@ export OMEGAPOLE_JOBS := $(JOBS)
 
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all tables size netlist layout test benchmark signoff clean
+.PHONY: all tables size netlist layout extracted test benchmark signoff clean
 
-all: tables size netlist layout
+all: tables size netlist layout extracted
 
 PACKAGES := import tomllib; project = tomllib.load(open("pyproject.toml", "rb"))["project"]; \
 	print(*project["dependencies"], *project["optional-dependencies"]["test"])
@@ -58,6 +58,23 @@ build/gds/ldo_cap.gds: layout/ldo_cap.py layout/passive.py layout/blocks.py sizi
 	@mkdir -p build/gds
 	klayout -zz -r layout/ldo_cap.py
 
+build/gds/ldo.gds: layout/ldo.py layout/placer.py layout/ldo_pass.py layout/ldo_cap.py layout/wide.py \
+		layout/passive.py layout/blocks.py layout/analog.py sizing/ldo.json
+	@mkdir -p build/gds
+	klayout -zz -r layout/ldo.py
+
+# The regulator's benches run on Magic's extraction with its parallel fingers merged, as the schematic
+# draws them; signoff matches this netlist against the schematic and compares its capacitance.
+extracted: build/merged/ldo.spice
+
+build/merged/ldo.spice: build/gds/ldo.gds netlist/ldo.spice omegapole/merge.py $(SETUP)
+	@mkdir -p build/merged
+	signoff extract signoff/ldo.toml ldo -D merged=
+	$(PYTHON) -m omegapole.merge build/extracted/ldo.spice $@
+
+doc/ldo.png: build/gds/ldo.gds layout/render.py
+	klayout -zz -r layout/render.py -rd gds=$< -rd cell=ldo -rd png=$@
+
 test: $(SETUP) tables layout
 	$(PYTHON) -m pytest -q
 
@@ -65,8 +82,8 @@ test: $(SETUP) tables layout
 benchmark: tables
 	$(PYTHON) -m omegapole.ldo.benchmark
 
-signoff: layout
+signoff: layout extracted
 	signoff run signoff/ldo.toml
 
 clean:
-	rm -rf build/gds build/signoff build/extracted
+	rm -rf build/gds build/signoff build/extracted build/merged

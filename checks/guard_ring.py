@@ -1,6 +1,6 @@
 import argparse
 
-from gdsfile import ACTIV, CONT, GATPOLY, METAL1, NWELL, PSD, CheckError, Drawn, box, db, run
+from gdsfile import ACTIV, CONT, GATPOLY, METAL1, NWELL, PSD, CheckError, Drawn, box, count, db, run
 
 SIDES = ("bottom", "right", "top", "left")
 
@@ -21,17 +21,22 @@ def loops_around(region, target):
 
 
 def pass_device(activ, psd, nwell, poly):
-    """The PMOS Activ with the most gate fingers, ties broken by area, and every PMOS Activ in its NWell."""
+    """The NWell whose PMOS Activ hold the most gate fingers in total, ties broken by their area.
+
+    Returns the finger count and every PMOS Activ in that NWell, which the ring must hold together.
+    """
     pactive = activ & psd & nwell
     gates = pactive & poly
     transistors = pactive.interacting(gates)
     if transistors.is_empty():
         raise CheckError("no PMOS (P+ Activ in NWell under GatPoly) in the cell")
-    devices = [(gates.interacting(db.Region(polygon)).count(), polygon.area(), polygon)
-               for polygon in transistors.each()]
-    fingers, _, polygon = max(devices, key=lambda item: item[:2])
-    well = nwell.interacting(db.Region(polygon))
-    return polygon, fingers, transistors.interacting(well)
+    wells = []
+    for well in nwell.each():
+        held = transistors.interacting(db.Region(well))
+        if not held.is_empty():
+            wells.append((gates.interacting(held).count(), held.area(), held))
+    fingers, _, target = max(wells, key=lambda item: item[:2])
+    return fingers, target
 
 
 def smallest(pairs):
@@ -64,10 +69,9 @@ def check():
     cont = drawn.needed("Cont", CONT)
     metal1 = drawn.needed("Metal1", METAL1)
 
-    device, fingers, target = pass_device(activ, psd, nwell, poly)
-    where = "pass device with %d fingers at %s" % (fingers, box(drawn, device.bbox()))
-    if target.count() > 1:
-        where += " and %d more PMOS in its NWell" % (target.count() - 1)
+    fingers, target = pass_device(activ, psd, nwell, poly)
+    where = "pass device with %d fingers in %s at %s" % (
+        fingers, count(target.count(), "PMOS Activ polygon"), box(drawn, target.bbox()))
 
     # NTAP LOOP
     ntap = (activ & nwell) - psd

@@ -3,7 +3,7 @@ Design review
 
 The regulator plan has three sets of findings. The first set (R1 to R10 and the notes without a fault) is recorded in "Design review of the architecture" and is entered here in our own words. The second set (S1 to S4) came from reading the plan in "omegapole architecture" against its section "Specification". The third set (T1 to T6) is the plan's second review in "Design review of the architecture", section "Review after the first landing". The failing cases of the first two sets are estimates, not simulations of the regulator.
 
-The regulator now exists as a schematic (netlist/ldo.spice, written by ``omegapole emit`` from sizing/ldo.json) with its dc, loop, psr, iq, noise, load_step, line_step and startup testbenches, judged by ``signoff run`` on the schematic at the five corners and in 40 mismatch samples. Its figures are given once, in "Regulator design notes", section "Results on the schematic". The status column below names the test or row that covers each finding and says what is still open.
+The regulator now exists as a schematic (netlist/ldo.spice, written by ``omegapole emit`` from sizing/ldo.json) with its dc, loop, psr, iq, noise, load_step, line_step and startup testbenches, and as a layout (build/gds/ldo.gds, drawn by layout/ldo.py). ``signoff run`` judges every row on the extracted netlist at the five corners and in 40 mismatch samples. Its figures are given once, in "Regulator design notes", section "Results after extraction", and the earlier figures on the schematic in section "Results on the schematic". The status column below names the test or row that covers each finding and says what is still open.
 
 First review
 ------------
@@ -29,7 +29,7 @@ First review
      - Internal poles at twice fu leave 28° of margin with three poles, 11° with four and −21° with six at fu = 330 MHz. VA1 and Y were not in the pole list.
      - The sizing works on the summed phase of the nodal model, with VA1, Y and the sense mirror included. For 45° four poles must each sit at 4.5 times the crossover, six at 7 times.
      - loop testbench rows pm_* at 7 log-spaced loads, and the model test against a hand phase sum for a known set of poles (tests/test_model.py)
-     - met on the schematic at every corner and sample; the rows wait for the layout (ldo:spec:pm_light and the other pm rows). The hand sum in the test gives 39.9° for four equal poles at 4.5 times the crossover and 41.3° for six at 7 times, so 45° needs about 5 times for four poles
+     - met on the extracted netlist of ldo at every corner and sample ("Regulator design notes", section "Results after extraction"). The hand sum in the test gives 39.9° for four equal poles at 4.5 times the crossover and 41.3° for six at 7 times, so 45° needs about 5 times for four poles
    * - R3
      - high
      - VA2 had no load. A current-source load gives A of 170 to 220 with the VA2 pole at 40 to 85 MHz, below fu, and a diode load gives A of 1.6.
@@ -77,7 +77,7 @@ First review
      - A 50 µs start-up at a 1 ns step, 45 runs at two loads, is 4.5 million time points. At about 2 ms a point for 150 hv instances that is about 73 minutes on two cores.
      - Each transient testbench has a time-point budget (start-up at a 20 ns maximum step, load step refined only at its edges). Each testbench is timed once on an extracted netlist, and the M5 fault sits on an AC row.
      - CI time printed by .ci/run on every landing, within 60 minutes on two cores
-     - not built yet, held with the transient testbenches by ldo:spec:startup* and undershoot*
+     - built: every testbench is timed at tt on the extracted ldo, with every finger and merged ("Regulator design notes", section "Layout"), and .ci/run prints its own time and that of signoff's checks
 
 Notes without a fault:
 
@@ -136,13 +136,13 @@ These four cases came from reading the plan and the specification. Nothing was s
      - The start-up testbench reads VOUT only 40 µs after the ramp, so an overshoot during start-up goes unseen. VMIR runs towards its upper limit while FB is low, VOUT reaches 1.2 V only at VIN of about 2.2 V, and the outer loop needs 0.5 µs or more to pull VMIR back. The estimated peak is 1.5 V or more, and the sg13_lv devices of the second chip sit directly on VOUT.
      - VMIR is limited during start-up by a soft start of the reference path or by a clamp, chosen with the EA design. The start-up testbench also prints the peak of VOUT at both load ends (startup.vout_peak_v), judged by our own row startup_peak at 1.32 V at most. That limit is the kit's 1.2 V for its thin-oxide devices ("SG13G2 Process Specification", section 1 "General Information") plus 10 %.
      - start-up testbench, rows startup and startup_peak
-     - not built: the start-up testbench prints a peak of 1.53 to 1.96 V over the corners and up to 1.82 V in the samples at tt, and VMIR has no limit yet. Held by ldo:spec:startup*, which also matches startup_peak
+     - not built: the start-up testbench prints a peak of 1.53 to 1.96 V over the corners and up to 1.82 V in the samples at tt, and VMIR has no limit yet. On the extracted netlist the row startup is met and startup_peak reads up to 1.83 V in the samples at tt, held by ldo:spec:startup_peak
    * - S4
      - medium
      - The loop probes break nets inside ldo (the E-SSF output ahead of MP and MPS, X at the gate of M6, the EA output ahead of C1), but ldo has only the ports VIN, VSS, VOUT, VREF and IBIAS. On the extracted netlist, where the rows are judged, each break is a closed net.
      - ldo gets a pair of ports at each break (VG_DRV and VG, X_DRV and X, EA_DRV and VMIR). Each pair is joined by metal in the parent and by a 0 V source in every testbench other than the loop testbench. The model includes the parasitics of each pair. Because X is inside ldo_essf, that cell has the X_DRV and X pair as well.
      - loop testbench rows pm_*
-     - built: ldo carries VG_DRV/VG, X_DRV/X and EA_DRV/VMIR, joined by 0 V sources outside the loop testbench. ldo_essf_adaptive carries the X pair. The parasitics of the pairs enter the model with the layout
+     - built: ldo carries VG_DRV/VG, X_DRV/X and EA_DRV/VMIR, joined by 0 V sources outside the loop testbench. ldo_essf_adaptive carries the X pair. The rows are judged on the extracted ldo, where the pairs are drawn as adjacent Metal4 tracks. The loop model does not carry their parasitics yet
 
 Review after the first landing
 ------------------------------
@@ -184,9 +184,9 @@ Review after the first landing
    * - T5
      - medium
      - MPS at 1:1000 needs fingers below the PCell floor, and extraction keeps every finger.
-     - MPS and MPS2 are each one finger of MP (2/0.4 µm, 1:125).
-     - the time of each testbench on the schematic, given with the results
-     - built
+     - MPS and MPS2 are each one finger of MP (2/0.4 µm, 1:125). The regulator's testbenches run on Magic's extraction of ldo with its parallel fingers merged back into multi-finger devices (omegapole/merge.py), which signoff matches against the schematic.
+     - tests/test_merge.py, and the time of each testbench at tt on every finger, on the merged netlist and on the schematic, given in "Regulator design notes", section "Layout"
+     - built; a load_step run takes 187 s on every finger and 27 s merged
    * - T6
      - medium
      - A faster outer loop needs 0.31 mS or more of EA transconductance into C1.

@@ -230,31 +230,132 @@ Layout
 
 The layout is drawn by KLayout Python generators in layout/, one for each cell, from the sizes in the sizing files. Every cell brings its pins to an edge of its outline, so that a parent can reach them from a routing channel. Cells of the lower line (transistors and resistors) have their pins on Metal3 at the top edge, and MIM cells have theirs on Metal5 at the bottom edge. Metal4 is kept free in every cell for the channel of the top cell. Supply and output lines are sized by the current they carry, with our own rating of 1 mA for each µm of width on Metal1 to Metal5 and 0.1 mA for each cut, which layout/blocks.py holds.
 
-========== ============================================================= ================ ================
-cell       drawn as                                                      outline          area (signoff)
-========== ============================================================= ================ ================
-ldo_pass   MP in four rows of 2 µm fingers, MPS and MPS2 as single       39.18 × 38.68 µm 1404 µm²
+.. figure:: ldo.png
+   :width: 100%
+
+   The floorplan of ldo, rendered by ``make doc/ldo.png`` (layout/render.py) from build/gds/ldo.gds. Only the active, poly, well, metal and MIM layers are shown.
+
+**Floorplan.** layout/ldo.py draws ldo in two lines of blocks with a channel of horizontal Metal4 tracks between them (layout/placer.py). The lower line holds, from the left, ldo_core, ldo_pass, the six rppd blocks (RF, RF2, RB, RLS, R1, R2) and the six small MIM blocks (CF, CF2, CB, CLS, CX, C1). The upper line holds ldo_cap and the MIM blocks of CA2 (CA20 and CA21 side by side) and CC. Every net that leaves a block has one track. The eleven ports come first, in port order, and run to the left edge, where their labels sit, so each probe-break pair lies on two adjacent tracks. The other nets are packed left-edge. Pins of the lower line rise to their track on Metal3 and meet it with Via3, and pins of the upper line come down on Metal5 and meet it with Via4. A MIM block in the lower line steps from Metal5 to Metal3 just above its edge. VIN has a track 7 µm wide for 6.6 mA, VOUT 5.2 µm for 5 mA and VSS 2 µm for the 1.6 mA of full-load ground current (the .op of the schematic at tt with 5 mA of load), and the placer refuses a track or a pin's cuts that fall short of these currents.
+
+**The core.** ldo_core holds every transistor of ldo except MP, MPS and MPS2, the eleven of the E-SSF included (named XESSF.MT and so on), in six rows of the row engine. NMOS rows carry a 2 µm VSS strap and PMOS rows a 2 µm VIN strap, and the Metal3 columns of VIN and VSS are 2 µm wide. VG_DRV (448 µA out of MT) and the Y node of the E-SSF (350 µA into MYS) get 0.5 and 0.4 µm tracks, and every other net carries less than the 0.3 mA of a 0.3 µm track.
+
+===== ====================================================================================================
+row   devices, left to right (taps left out)
+===== ====================================================================================================
+1 N   MNB, MNB0, MNLS, MN3, the NBIAS mirror (MN1R, MNBIAS, MNP, XESSF.MPCN, MN1), the NSF mirror (MNSN, MNRDR,
+      MNRD, MCT), the EA load MEAN1 and MEAN2 between two dummies
+2 P   the PB0 mirror (MPBB, MPI0, MPB0, MPBC, MPLS, MEAT, MEAFT), the replica pair MRDR and MRD
+3 N   M2R, M2, MBS1, M5R, XESSF.M5, MBS2, MCA, MCB, M3, MBR, XESSF.MNBY, XESSF.MYS, XESSF.M6
+4 P   the PBIAS mirror (MPVB1, MPF, MP2, MPBIAS, MPVB2, XESSF.MXS, XESSF.MNCP, XESSF.MT in two halves),
+      XESSF.MPC, XESSF.MXC
+5 N   MB in four units of 16 fingers between substrate ties
+6 P   M1 in its VOUT well, M1R in its VMIR well, the EA pair in its EAT well, MEAF, XESSF.M4 in its VG_DRV well
+===== ====================================================================================================
+
+The EA input pair is cut into halves placed ABBA (MEA1, MEA2, MEA2, MEA1) with a one-finger dummy at each end, and the EA load MEAN1 and MEAN2 has a dummy on each side. The dummies have every terminal on their bulk, so netgen drops them. The mirrors sit beside their diodes and each replica beside the device it copies. The units of one device are separate instances on the same nets, which LVS merges.
+
+========== ============================================================= ================== ==============
+cell       drawn as                                                      outline            area (signoff)
+========== ============================================================= ================== ==============
+ldo        the floorplan above                                           529.38 × 428.99 µm 226139 µm²
+ldo_core   six rows of the row engine, 54 transistors as 60 units, and   126.24 × 88.05 µm  inside ldo
+           4 dummies
+ldo_pass   MP in four rows of 2 µm fingers, MPS and MPS2 as single       39.18 × 38.68 µm   1404 µm²
            fingers inside the third row between MP fingers, one NWell
            in a closed ntap ring on VIN, a closed ptap ring outside it
-ldo_cap    13 cmim units of 71.56 µm in a 4 × 4 grid, plates joined on    293.04 × 301.34  87411 µm²
-           Metal5 and TopMetal1, PLUS and MINUS pins 5 µm wide           µm
-ldo_essf   the row engine's two rows, ports on Metal3 columns at the      64.38 × 23.50 µm 1513 µm²
+ldo_cap    13 cmim units of 71.56 µm in a 4 × 4 grid, plates joined on   293.04 × 301.34 µm 87411 µm²
+           Metal5 and TopMetal1, PLUS and MINUS pins 5 µm wide
+ldo_essf   the row engine's two rows, ports on Metal3 columns at the     64.38 × 23.50 µm   1513 µm²
            top edge
-ldo_ssf    as ldo_essf                                                   36.78 × 20.95 µm 771 µm²
-========== ============================================================= ================ ================
+ldo_ssf    as ldo_essf                                                   36.78 × 20.95 µm   771 µm²
+========== ============================================================= ================== ==============
 
-The areas are signoff's figures from ``signoff run signoff/ldo.toml --only drc,lvs,pex`` on the commit that added ldo_pass and ldo_cap, where drc, lvs and pex passed for all four cells. In ldo_pass the farthest P+ point lies 13.09 µm from the ntap ring (LU.a, 20 µm), both rings are 1 µm of Activ under 0.84 µm of Metal1, and the device's P+ keeps 1.30 µm from the ntap ring at the sides. Each row of MP has its own Metal2 source and drain buses for its share of the 5 mA, and Metal3 trunks 5.2 µm wide carry the whole current to the VIN and VOUT pins. The extracted ldo_pass holds 127 devices, one for each finger.
+The areas and outlines are signoff's figures and the generators' output from the runs of "Results after extraction". drc, lvs and pex pass for all five cells. ldo misses the stretch row area (0.15 mm²) with 0.226 mm². The MIM blocks alone take 0.117 mm² (0.091 mm² of MIM), and the two lines leave the space above the blocks of CA2 and CC and beside the top unit of CL empty.
 
-The resistors are drawn as straight rppd segments in series, joined on Metal1, with a ptap strip for the substrate terminal. signoff's lvs merges series resistors and does not compare resistor bodies. Each segment adds its contact heads, so the drawn resistors come out 1.1 to 1.4 % above a single body of the schematic's length (RB 198.1 kΩ against 195.5 kΩ, RLS 39.62 kΩ against 39.20 kΩ and R2 118.9 kΩ against 117.3 kΩ, from ``signoff extract`` and one ngspice .op at typical models). The MIM and resistor blocks of ldo (CA2, CC, C1, CF, CF2, CB, CLS, CX, RF, RF2, RB, RLS, R1 and R2) passed drc, lvs and pex one by one against small test netlists, but they are not yet placed.
+In ldo_pass the farthest P+ point lies 13.09 µm from the ntap ring (LU.a, 20 µm), both rings are 1 µm of Activ under 0.84 µm of Metal1, and the device's P+ keeps 1.30 µm from the ntap ring at the sides. Each row of MP has its own Metal2 source and drain buses for its share of the 5 mA, and Metal3 trunks 5.2 µm wide carry the whole current to the VIN and VOUT pins.
 
-Our own checks in checks/ run in ``make test`` on every cell that make builds: guard_ring.py on ldo_pass (a closed ntap loop with a closed Metal1 loop and contacts on every side around the PMOS with the most fingers and its well mates), latchup.py (LU.b, every N+ point outside an NWell within 20 µm of a contacted substrate tie, measured by growing the ties) and wide_metal.py (M1.e, M1.f, Mn.e, Mn.f and TM2.bR). On the cells as built, ldo_pass has its ring 1.000 µm wide at 1.300 µm from the device with 1116 contacts, the worst LU.b point is in ldo_essf at 18.171 µm from a tie, and the worst wide-metal margin is +0.160 µm (M2.e in ldo_essf). The wide-metal check agreed with the kit's DRC deck at all 28 planted cases. The latch-up check is stricter than the deck, which flags only N+ that lies wholly beyond the reach, and agreed with it where both define LU.b alike. The guard-ring check was compared with a hand measurement of the drawn rings.
+The resistors are drawn as straight rppd segments in series, joined on Metal1, with a ptap strip for the substrate terminal. signoff's lvs merges series resistors and does not compare resistor bodies. Each segment adds its contact heads, so the drawn resistors come out 1.1 to 1.4 % above a single body of the schematic's length (RB 198.1 kΩ against 195.5 kΩ, RLS 39.62 kΩ against 39.20 kΩ and R2 118.9 kΩ against 117.3 kΩ, from ``signoff extract`` and one ngspice .op at typical models).
 
-The top cell ldo is not drawn yet. The placer, the cells of the remaining transistors with interdigitated and common-centroid matched groups, and the channel router are still to come, so every row of ldo is still judged on its schematic.
+**Extraction.** Magic extracts every finger as its own transistor, 462 in ldo. omegapole/merge.py, run by ``make``, writes them back as 59 multi-finger devices (the 57 of the schematic and the two groups of dummies): fingers of one model on the same gate, bulk and pair of source and drain nets, with equal width and length, become one device with ng set to their count and the sums of width, areas and perimeters. Every wiring capacitor is kept. signoff takes this netlist through ``extracted`` in signoff/ldo.toml, matches it against the schematic and compares its capacitance with Magic's. One run of each testbench at tt with ``signoff sim ... --samples 0`` took the times below. The figures of the two netlists agree closely at tt.
+
+============ ================ =============== ========= =================================================
+testbench    every finger     merged          schematic figures, every finger against merged
+============ ================ =============== ========= =================================================
+dc           26 s             7 s             3.2 s     load_reg_mv 0.979 against 0.991, vout_v equal to 0.1 mV
+loop         110 s            23 s            11.2 s    pm_essf_heavy_deg 80.52 against 80.28, pm_light_deg 73.50 against 73.54
+psr          8 s              4 s             1.9 s     psr_10k_db −68.58 against −68.56
+iq           9 s              5 s             1.8 s     iq_ua 129.05 against 129.02
+noise        9 s              4 s             1.8 s     vn_uvrms 66.92 against 66.93
+load_step    187 s            27 s            18.8 s    undershoot_mv 314.97 against 314.80
+line_step    not run          9 s             4.6 s
+startup      not run          16 s            11.6 s
+============ ================ =============== ========= =================================================
+
+Both sets of runs were made on the layout before the dummies were added, and the schematic times are those of "Results on the schematic". line_step and startup were not run on every finger.
+
+**Wiring capacitance.** The total wiring capacitance of the critical nets, summed from the Cw capacitors of Magic's extraction of ldo by ``python -m omegapole.netcap --ignore-case build/extracted/ldo.spice NET ...`` (Magic writes the internal nets in lower case). The VSS share includes the substrate.
+
+======= ======== =========================================
+net     total    largest parts
+======= ======== =========================================
+VOUT    379.6 fF VSS 194.4, VIN 59.6, VG 41.6 fF
+VG      158.4 fF VIN 54.7, VOUT 41.6, VSS 21.1 fF
+VG_DRV  65.3 fF  VIN 13.3, XESSF.Y 9.3, VG 8.6 fF
+X       67.1 fF  VSS 26.1, VMIR 12.3, X_DRV 10.5 fF
+X_DRV   56.1 fF  XESSF.Y 12.5, X 10.5, VG 9.7 fF
+VMIR    124.8 fF VA2 36.6, VSS 24.9, VSET 15.1 fF
+EA_DRV  35.5 fF  X 8.0, VMIR 8.0, VSS 6.0 fF
+EAO     79.7 fF  VSS 43.2, VBD 14.8, VBUF 6.2 fF
+VA2     135.7 fF VMIR 36.6, VSS 27.4, NBF 22.7 fF
+VR      189.1 fF VSS 100.5, VBUF 21.2, VA2 17.8 fF
+FB      56.9 fF  VBF 17.1, VR 14.9, VSS 10.4 fF
+======= ======== =========================================
+
+X was compared with a hand calculation on the layout before the dummies were added, where Magic gave 66.84 fF. Its Metal4 track (484.3 × 0.5 µm), the two Metal3 risers, the Metal5 pin and the part of the MIM's top plate outside the MIM, with the area, perimeter and sidewall values of the kit's Magic technology file, give 55.7 fF with the fringe of every edge that faces a track within 8 µm left out and 78.2 fF with all of it kept. The coupling to the neighbouring tracks came out within 2 to 8 % of Magic's (X_DRV 9.54 against 10.47 fF, EA_DRV 7.60 against 7.71 fF, VMIR 11.38 against 12.36 fF).
+
+**Our own checks.** checks/ runs in ``make test`` on every cell that make builds: guard_ring.py on ldo_pass and ldo (a closed ntap loop with a closed Metal1 loop and contacts on every side around the PMOS of the NWell with the most gate fingers), latchup.py (LU.b, every N+ point outside an NWell within 20 µm of a contacted substrate tie, measured by growing the ties) and wide_metal.py (M1.e, M1.f, Mn.e, Mn.f and TM2.bR). On ldo as built, the ring around MP is 1.000 µm wide at 1.300 µm from the PMOS Activ with 1116 contacts, around 127 fingers (MP's 125 and the single fingers MPS and MPS2) in 7 Activ polygons. The worst LU.b point of ldo lies 17.945 µm from a tie, at (48.300, 46.943) in ldo_core, and the worst of every built cell is in ldo_essf at 18.171 µm. The worst wide-metal margin is +0.060 µm (M2.e in ldo). The wide-metal check agreed with the kit's DRC deck at all 28 planted cases. The latch-up check is stricter than the deck, which flags only N+ that lies wholly beyond the reach, and agreed with it where both define LU.b alike. The guard-ring check was compared with a hand measurement of the drawn rings.
+
+Results after extraction
+------------------------
+
+The figures below come from ``signoff run signoff/ldo.toml`` (signoff 1.6c) of 2026-12-24 on the tree of the commit that drew ldo, at the five corners and in 40 mismatch samples at tt. Every row of ldo is judged on the extracted netlist with its fingers merged (section "Layout"). The run gave SIGNOFF OPEN, with drc, lvs, pex, lock and the four faults passed, and the spec check took 440 s and the faults 528 s on 8 cores. As in "Results on the schematic", a row with samples is run in the samples only and its ROW_corners row gives the five corners. Margin is the distance to the nearer limit, over samples and corners.
+
+======================== =============== ========================= ========================= ========= ======
+row                      limit           worst in 40 samples (tt)  worst at the five corners margin    status
+======================== =============== ========================= ========================= ========= ======
+vout                     1.164..1.236 V  1.2190 V (sample 1)       1.2071 V (ss_cold)        17.0 mV   met
+load_regulation          ≤ 15 mV         1.348 mV (sample 10)      1.231 mV (ss_cold)        13.7 mV   met
+pm_light                 ≥ 45°           63.9° (sample 38)         70.0° (ff_cold)           18.9°     met
+pm_heavy                 ≥ 45°           73.7° (sample 38)         72.4° (ff_hot)            27.4°     met
+pm_ea_light              ≥ 45°           85.3° (sample 9)          85.5° (ff_cold)           40.3°     met
+pm_ea_heavy              ≥ 45°           86.8° (sample 7)          86.9° (ff_cold)           41.8°     met
+pm_essf_light            ≥ 45°           75.4° (sample 27)         77.3° (ff_hot)            30.4°     met
+pm_essf_heavy            ≥ 45°           79.3° (sample 27)         79.2° (ff_cold)           34.2°     met
+psr_10k                  ≤ −35 dB        −59.4 dB (sample 6)       −58.0 dB (ss_hot)         23.0 dB   met
+iq                       ≤ 150 µA        143.3 µA (sample 35)      137.1 µA (ff_cold)        6.7 µA    met
+ugf_light_model          ≤ 30 %                                    30.5 % (ss_cold)          −0.5 %    missed
+ugf_heavy_model          ≤ 30 %                                    20.2 % (ff_cold)          9.8 %     met
+startup                  1.164..1.236 V  1.2190 V (sample 1)       1.2071 V (ss_cold)        17.0 mV   met
+startup_peak             ≤ 1.32 V        1.830 V (sample 19)       1.964 V (ss_cold)         −644 mV   missed
+undershoot               ≤ 60 mV         339.5 mV (sample 16)      360.2 mV (ff_hot)         −300 mV   missed
+overshoot                ≤ 60 mV                                   1756 mV (ss_hot)          −1696 mV  missed (stretch)
+psr_worst                ≤ −15 dB                                  −10.9 dB (ss_hot)         −4.1 dB   missed (stretch)
+rout_essf                ≤ 30 %                                    13.9 % (ff_hot)           16.1 %    met
+rout_ssf                 ≤ 30 %                                    3.8 % (ff_hot)            26.2 %    met
+area                     ≤ 0.15 mm²                                0.226 mm²                 −0.076    missed (stretch)
+line_step                none                                      13.0 mV (ss_hot)                    stretch
+noise                    none                                      78.8 µVrms (ss_hot)                 stretch
+ground_current_full_load none                                      1592 µA (ff_cold)                   stretch
+response_time            none                                      9.88 ns (ff_hot)                    stretch
+figure_of_merit          none                                      265 ps (ff_hot)                     stretch
+======================== =============== ========================= ========================= ========= ======
+
+The start-up testbench now gives a value in all 40 samples, and the row startup is met. The lowest VOUT in the samples is 1.1819 V (sample 23), 17.9 mV above the lower limit. ugf_light_model misses by 0.5 % at ss_cold, because the loop model carries none of the wiring capacitance of the table in section "Layout". The rows undershoot, startup_peak and ugf_light_model stay on signoff/pending with these figures. The worst sample of pm_light fell from 69.2° on the schematic to 63.9°. The samples draw their mismatch for each device of the netlist, so a sample of the extracted netlist is not the sample of the same number on the schematic.
 
 Results on the schematic
 ------------------------
 
-The figures below come from ``signoff run signoff/ldo.toml --only spec`` (signoff 1.6c) of 2026-12-24 on commit bb53159, at the five corners and in 40 mismatch samples at tt. signoff runs a row that has samples in those samples only, so each such row has a stretch row of our own (ROW_corners) that prints the same figure at the five corners without mismatch. The corner figures of startup and startup_peak come from ``signoff sim signoff/ldo.toml startup --schematic --samples 0`` on the same netlist. Margin is the distance to the nearer limit. Every row of ldo is judged on its schematic item, because the layout of ldo is not drawn yet.
+The figures below come from ``signoff run signoff/ldo.toml --only spec`` (signoff 1.6c) of 2026-12-24 on commit bb53159, at the five corners and in 40 mismatch samples at tt. signoff runs a row that has samples in those samples only, so each such row has a stretch row of our own (ROW_corners) that prints the same figure at the five corners without mismatch. The corner figures of startup and startup_peak come from ``signoff sim signoff/ldo.toml startup --schematic --samples 0`` on the same netlist. Margin is the distance to the nearer limit. These figures were judged on the schematic before the layout of ldo was drawn, and section "Results after extraction" replaces them for sign-off.
 
 ======================== =============== ========================= ========================= ========= ======
 row                      limit           worst in 40 samples (tt)  worst at the five corners margin    status

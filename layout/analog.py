@@ -141,6 +141,20 @@ def read_sizing(path, cell):
     return ports, {device.name: device for device in devices}
 
 
+def given_devices(cell, ports, entries):
+    if not isinstance(ports, list) or not ports or not all(isinstance(p, str) and p for p in ports):
+        raise LayoutError("cell %s has no port list" % cell)
+    if len(set(ports)) != len(ports):
+        raise LayoutError("cell %s repeats a port" % cell)
+    if not isinstance(entries, list) or not entries:
+        raise LayoutError("cell %s has no device list" % cell)
+    devices = [Device(entry, index) for index, entry in enumerate(entries)]
+    names = [device.name for device in devices]
+    if len(set(names)) != len(names):
+        raise LayoutError("cell %s repeats a device name" % cell)
+    return list(ports), {device.name: device for device in devices}
+
+
 # PLACED ITEMS
 class Item:
     """A device or tap in a row, in the row's own frame (Activ bottom at y = 0)."""
@@ -350,19 +364,24 @@ class Row:
 class Channel:
     """Horizontal Metal2 tracks beside a row, one segment for each net."""
 
-    def __init__(self, row, side, pins):
+    def __init__(self, row, side, pins, widths):
         self.row = row
         self.side = side       # "sd" below the row's Activ, "gate" above the poly bars
         self.pins = pins
+        self.widths = widths
         self.nets = sorted(set(pin[0] for pin in pins))
         self.segments = {}     # net: (x0, x1, track)
         self.tracks = 0
+        self.track_widths = []
         self.strap = None      # (net, width, gap)
+
+    def width_of(self, net):
+        return self.widths.get(net, TRACK_WIDTH)
 
     def span(self, net, columns):
         reach = [(x, half) for n, x, half in self.pins if n == net]
         if net in columns:
-            reach.append((columns[net], COLUMN_WIDTH / 2))
+            reach.append((columns[net], max(self.width_of(net), COLUMN_WIDTH) / 2))
         x0 = min(x - half for x, half in reach) - TRACK_OVERHANG
         x1 = max(x + half for x, half in reach) + TRACK_OVERHANG
         if x1 - x0 < TRACK_MIN_LENGTH:
@@ -384,16 +403,22 @@ class Channel:
                 ends.append(x1)
             self.segments[net] = (x0, x1, track)
         self.tracks = len(ends)
+        self.track_widths = [max([TRACK_WIDTH] + [self.width_of(net) for net, (_, _, t) in self.segments.items()
+                                                  if t == track]) for track in range(self.tracks)]
+
+    def track_edge(self, track):
+        """Distance from the row to the near edge of a track."""
+        return CHANNEL_GAP + sum(self.track_widths[:track]) + track * TRACK_SPACE
 
     def strap_edge(self):
         if not self.tracks:
             return CHANNEL_GAP
-        return CHANNEL_GAP + self.tracks * (TRACK_WIDTH + TRACK_SPACE) - TRACK_SPACE + self.strap[2]
+        return self.track_edge(self.tracks) - TRACK_SPACE + self.strap[2]
 
     def depth(self):
         if self.strap:
             return self.strap_edge() + self.strap[1]
-        return CHANNEL_GAP + self.tracks * (TRACK_WIDTH + TRACK_SPACE) - TRACK_SPACE
+        return self.track_edge(self.tracks) - TRACK_SPACE
 
     def track_y(self, net):
         """Centre of the net's track, in the row frame, and its width."""
@@ -402,7 +427,8 @@ class Channel:
             offset = self.strap_edge() + width / 2
         else:
             track = self.segments[net][2]
-            offset, width = CHANNEL_GAP + track * (TRACK_WIDTH + TRACK_SPACE) + TRACK_WIDTH / 2, TRACK_WIDTH
+            width = self.track_widths[track]
+            offset = self.track_edge(track) + width / 2
         if self.side == "sd":
             return -offset, width
         return self.row.top + offset, width
@@ -410,24 +436,51 @@ class Channel:
 
 # CELL
 class Cell:
-    def __init__(self, name, script_globals):
+    """Rows of transistors with their own channels and columns.
+
+    A cell reads its devices from its own sizing file, or takes them from the caller with a shared layout
+    when it is one block of a larger cell."""
+
+    def __init__(self, name, script_globals=None, layout=None, ports=None, devices=None):
         self.name = name
+        script_globals = script_globals or {}
         script = script_globals.get("__file__")
         here = os.path.dirname(os.path.abspath(script)) if script else os.getcwd()
         root = os.path.dirname(here) if os.path.basename(here) == "layout" else os.getcwd()
-        self.sizing_path = script_globals.get("sizing") or os.path.join(root, "sizing", name + ".json")
         self.out_folder = script_globals.get("out") or os.path.join(root, "build", "gds")
-        self.ports, self.devices = read_sizing(self.sizing_path, name)
+        if devices is None:
+            self.sizing_path = script_globals.get("sizing") or os.path.join(root, "sizing", name + ".json")
+            self.ports, self.devices = read_sizing(self.sizing_path, name)
+        else:
+            self.ports, self.devices = given_devices(name, ports, devices)
 
-        self.layout = pya.Layout()
-        self.layout.dbu = 0.001
-        self.layout.technology_name = "sg13g2"
+        if layout is None:
+            layout = pya.Layout()
+            layout.dbu = 0.001
+            layout.technology_name = "sg13g2"
+        self.layout = layout
         self.top = self.layout.create_cell(name)
         self.layers = {key: self.layout.layer(*value) for key, value in LAYERS.items()}
         self.label_layer = self.layout.layer(*LABEL_LAYER)
         self.rows = []
-        self.metal = {}        # (layer, net): Region
+        self.widths = {}       # net: track and column width where the default is too narrow
         self.pins = {}         # port: label spot on the top edge
+
+    def split(self, name, parts):
+        """Cut a device into equal units NAME.1 to NAME.parts, to be placed apart in the rows."""
+        if name not in self.devices:
+            raise LayoutError("%s is not a device of %s" % (name, self.name))
+        device = self.devices[name]
+        if parts < 2 or device.ng % parts:
+            raise LayoutError("%s has %d fingers, which do not split into %d units" % (name, device.ng, parts))
+        taken = [unit for unit in ("%s.%d" % (name, index) for index in range(1, parts + 1)) if unit in self.devices]
+        if taken:
+            raise LayoutError("%s cannot be split: %s is already a device" % (name, taken[0]))
+        del self.devices[name]
+        for index in range(1, parts + 1):
+            unit = Device({"name": "%s.%d" % (name, index), "model": device.model, "pins": device.pins,
+                           "w_um": device.w / parts, "l_um": device.l, "ng": device.ng // parts}, index)
+            self.devices[unit.name] = unit
 
     def row(self, order, flip=False):
         row = Row(self, order, flip)
@@ -457,11 +510,11 @@ class Cell:
 
         self.channels = []
         for row in self.rows:
-            row.sd = Channel(row, "sd", row.sd_pins)
+            row.sd = Channel(row, "sd", row.sd_pins, self.widths)
             row.sd.strap = row.strap
             if row.strap and row.strap[0] not in row.sd.nets:
                 raise LayoutError("strap %s has no pin in its row" % row.strap[0])
-            row.gate = Channel(row, "gate", row.gate_pins)
+            row.gate = Channel(row, "gate", row.gate_pins, self.widths)
             self.channels += [row.sd, row.gate]
 
         self.columns = self.place_columns()
@@ -481,11 +534,14 @@ class Cell:
         columns = {}
         last = None
         for x, net in sorted(wanted):
-            if last is not None and x < last + COLUMN_PITCH:
-                x = last + COLUMN_PITCH
+            if last is not None:
+                x = max(x, last[0] + (last[1] + self.column_width(net)) / 2 + COLUMN_PITCH - COLUMN_WIDTH)
             columns[net] = x
-            last = x
+            last = (x, self.column_width(net))
         return columns
+
+    def column_width(self, net):
+        return max(COLUMN_WIDTH, self.widths.get(net, COLUMN_WIDTH))
 
     def stack(self):
         cursor = 0.0
@@ -510,8 +566,6 @@ class Cell:
     # DRAWING
     def add(self, layer, shape, net=None):
         self.top.shapes(self.layers[layer]).insert(shape)
-        if net is not None:
-            self.metal.setdefault((layer, net), pya.Region()).insert(shape)
 
     def add_row_box(self, row, layer, x0, y0, x1, y1, net=None):
         self.add(layer, self.global_box(row, x0, y0, x1, y1), net)
@@ -624,6 +678,7 @@ class Cell:
 
     def draw_columns(self):
         for net, x in self.columns.items():
+            half = self.column_width(net) / 2
             points = []
             for row in self.rows:
                 for channel in (row.sd, row.gate):
@@ -635,9 +690,9 @@ class Cell:
             if net in self.ports:
                 high = self.top_edge
                 self.pins[net] = (x, high - PIN_LENGTH / 2)
-            self.add("Metal3", box(x - COLUMN_WIDTH / 2, low, x + COLUMN_WIDTH / 2, high), net)
+            self.add("Metal3", box(x - half, low, x + half, high))
             for y, width in points:
-                self.vias(None, "Via2", x - COLUMN_WIDTH / 2, y - width / 2, x + COLUMN_WIDTH / 2, y + width / 2)
+                self.vias(None, "Via2", x - half, y - width / 2, x + half, y + width / 2)
 
     def draw_labels(self):
         """Each port on its Metal3 column where the column meets the cell's top edge."""
@@ -651,6 +706,22 @@ class Cell:
             raise LayoutError("%s reaches %.3f um, above its pins' edge at %.3f um" % (self.name, top, self.top_edge))
 
     # OUTPUT
+    def block(self):
+        """Draw the cell as a block of a larger one: outline from the origin, ports on Metal3 at its top edge."""
+        import blocks
+        self.build()
+        self.draw()
+        outline = self.top.dbbox()
+        dx, dy = -outline.left, -outline.bottom
+        self.top.transform(pya.Trans(dbu(dx), dbu(dy)))
+        height = self.top_edge + dy
+        pins = []
+        for port in self.ports:
+            x, _ = self.pins[port]
+            half = self.column_width(port) / 2
+            pins.append(blocks.Pin(port, "Metal3", x - half + dx, height - PIN_LENGTH, x + half + dx, height))
+        return blocks.Block(self.name, self.top, outline.width(), height, pins)
+
     def write(self):
         self.build()
         self.draw()

@@ -5,11 +5,19 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import blocks
 import passive
 
-root = blocks.repo_root(globals())
-sizing = globals().get("sizing") or os.path.join(root, "sizing", "ldo.json")
-layout = blocks.new_layout()
+NAME = "ldo_cap"
+AMPS = 5e-3                # the load step's 5 mA edge charges the 100 pF through PLUS and MINUS
 
-# The 100 pF must charge at the load step's 5 mA edge, so PLUS and MINUS are sized for it.
-block = passive.mim_block(layout, "ldo_cap", passive.cell_devices(sizing, "ldo_cap"), side="bottom", amps=5e-3)
-blocks.label_pins(block)
-blocks.write(block, globals())
+
+def draw(layout, sizing):
+    """ldo_cap as a block of the given layout, pins on Metal5 at its bottom edge and labelled."""
+    block = passive.mim_block(layout, NAME, passive.cell_devices(sizing, NAME), side="bottom", amps=AMPS)
+    blocks.label_pins(block)
+    return block
+
+
+if __name__ == "__main__":
+    root = blocks.repo_root(globals())
+    layout = blocks.new_layout()
+    block = draw(layout, globals().get("sizing") or os.path.join(root, "sizing", "ldo.json"))
+    blocks.write(block, globals())

@@ -148,6 +148,16 @@ def test_latchup_reach_option(cases, case, reach, passes):
     ("gr_two_rows", True),
     ("gr_row_outside", False),
     ("gr_nmos", False),
+    ("gr_rows_first_ringed", True),
+    ("gr_rows_last_ringed", True),
+    ("gr_single_first_ringed", False),
+    ("gr_single_last_ringed", False),
+    ("gr_rows_beside_tall_ringed", True),
+    ("gr_tall_beside_rows_ringed", False),
+    ("gr_tie_larger_rows_ringed", True),
+    ("gr_tie_smaller_single_ringed", False),
+    ("gr_tie_larger_single_ringed", True),
+    ("gr_tie_smaller_rows_ringed", False),
 ])
 def test_guard_ring_verdict(cases, case, passes):
     passed, lines = judge("guard_ring", cases, case)
@@ -164,6 +174,33 @@ def test_guard_ring_figures(cases):
     assert figure(r"gap ([0-9.]+) um", last) == pytest.approx(2.0)
     assert figure(r"(\d+) contacts", last) == 42
     assert "8 fingers" in last
+
+
+# The pass device is every PMOS Activ of the NWell with the most fingers in all, and a failing
+# case must still name it in the "no closed ntap loop" line.
+@pytest.mark.parametrize("case, fingers, pieces, extent", [
+    ("gr_pass", 8, 1, (0, 0, 9.4, 2)),
+    ("gr_two_rows", 16, 2, (0, 0, 9.4, 6)),
+    ("gr_row_outside", 16, 2, (0, 0, 9.4, 10)),
+    ("gr_rows_first_ringed", 18, 3, (0, 0, 7.2, 10)),
+    ("gr_rows_last_ringed", 18, 3, (0, 0, 7.2, 10)),
+    ("gr_single_first_ringed", 18, 3, (20, 0, 27.2, 10)),
+    ("gr_single_last_ringed", 18, 3, (-20, 0, -12.8, 10)),
+    ("gr_rows_beside_tall_ringed", 18, 3, (0, 0, 7.2, 10)),
+    ("gr_tall_beside_rows_ringed", 18, 3, (-20, 0, -12.8, 10)),
+    ("gr_tie_larger_rows_ringed", 8, 2, (0, 0, 5, 6)),
+    ("gr_tie_smaller_single_ringed", 8, 2, (-20, 0, -15, 6)),
+    ("gr_tie_larger_single_ringed", 8, 1, (0, 0, 9.4, 3)),
+    ("gr_tie_smaller_rows_ringed", 8, 1, (20, 0, 29.4, 3)),
+])
+def test_guard_ring_names_the_pass_device(cases, case, fingers, pieces, extent):
+    passed, lines = judge("guard_ring", cases, case)
+    named = "pass device with %d fingers in %d PMOS Activ polygon%s at (%.3f, %.3f; %.3f, %.3f)" % (
+        fingers, pieces, "" if pieces == 1 else "s", *extent)
+    assert named in lines[-1 if passed else 0], lines
+    if not passed:
+        assert "no closed ntap loop" in lines[0], lines
+        assert lines[-1] == "FAIL guard_ring %s: no guard ring" % case, lines
 
 
 @pytest.mark.parametrize("case, width, gap", [

@@ -166,15 +166,21 @@ def empty(cell):
 
 
 # GUARD RING
-def pmos(cell, x, y, fingers):
-    """PMOS Activ 2 um high with 0.5 um gates on a 1.1 um pitch. Returns the Activ box."""
+def pmos(cell, x, y, fingers, height=2):
+    """PMOS Activ with 0.5 um gates on a 1.1 um pitch. Returns the Activ box."""
     width = fingers * 0.5 + (fingers + 1) * 0.6
-    add(cell, "Activ", x, y, x + width, y + 2)
-    add(cell, "pSD", x - 0.18, y - 0.18, x + width + 0.18, y + 2.18)
+    add(cell, "Activ", x, y, x + width, y + height)
+    add(cell, "pSD", x - 0.18, y - 0.18, x + width + 0.18, y + height + 0.18)
     for index in range(fingers):
         gate = x + 0.6 + index * 1.1
-        add(cell, "GatPoly", gate, y - 0.18, gate + 0.5, y + 2.18)
-    return (x, y, x + width, y + 2)
+        add(cell, "GatPoly", gate, y - 0.18, gate + 0.5, y + height + 0.18)
+    return (x, y, x + width, y + height)
+
+
+def stack(cell, x, fingers, rows):
+    """PMOS rows of 2 um on a 4 um pitch from y = 0. Returns the box around them."""
+    boxes = [pmos(cell, x, 4 * index, fingers) for index in range(rows)]
+    return boxes[0][:2] + boxes[-1][2:]
 
 
 def ring(cell, inner, widths=(1, 1, 1, 1), cut=None, metal_cut=None, skip_contacts=None, well=True):
@@ -272,8 +278,8 @@ def gr_near_right(cell):
     ring(cell, (device[0] - 3, device[1] - 2, device[2] + 1.5, device[3] + 2))
 
 
-def unringed(cell, x, fingers):
-    device = pmos(cell, x, 0, fingers)
+def unringed(cell, x, fingers, rows=1, height=2):
+    device = pmos(cell, x, 0, fingers, height) if rows == 1 else stack(cell, x, fingers, rows)
     add(cell, "NWell", device[0] - 1, device[1] - 1, device[2] + 1, device[3] + 1)
 
 
@@ -299,6 +305,70 @@ def gr_small_first_ringed(cell):
 def gr_small_last_ringed(cell):
     unringed(cell, -20, 8)
     ring(cell, around(pmos(cell, 0, 0, 2), 2))
+
+
+# Three rows of 6 fingers in one NWell (18 in all) beside a single Activ of 8 in another.
+@case
+def gr_rows_first_ringed(cell):
+    ring(cell, around(stack(cell, 0, 6, 3), 2))
+    unringed(cell, 20, 8)
+
+
+@case
+def gr_rows_last_ringed(cell):
+    unringed(cell, -20, 8)
+    ring(cell, around(stack(cell, 0, 6, 3), 2))
+
+
+@case
+def gr_single_first_ringed(cell):
+    ring(cell, around(pmos(cell, 0, 0, 8), 2))
+    unringed(cell, 20, 6, rows=3)
+
+
+@case
+def gr_single_last_ringed(cell):
+    unringed(cell, -20, 6, rows=3)
+    ring(cell, around(pmos(cell, 0, 0, 8), 2))
+
+
+# Fingers come before area: the Activ of 8 fingers 6 um high (56.4 um2) loses to the rows (43.2 um2).
+@case
+def gr_rows_beside_tall_ringed(cell):
+    ring(cell, around(stack(cell, 0, 6, 3), 2))
+    unringed(cell, 20, 8, height=6)
+
+
+@case
+def gr_tall_beside_rows_ringed(cell):
+    unringed(cell, -20, 6, rows=3)
+    ring(cell, around(pmos(cell, 0, 0, 8, height=6), 2))
+
+
+# Both NWells hold 8 fingers. Two rows of 4 have 20 um2 of Activ, one Activ of 8 has 18.8 um2
+# when 2 um high and 28.2 um2 when 3 um high.
+@case
+def gr_tie_larger_rows_ringed(cell):
+    ring(cell, around(stack(cell, 0, 4, 2), 2))
+    unringed(cell, 20, 8)
+
+
+@case
+def gr_tie_smaller_single_ringed(cell):
+    unringed(cell, -20, 4, rows=2)
+    ring(cell, around(pmos(cell, 0, 0, 8), 2))
+
+
+@case
+def gr_tie_larger_single_ringed(cell):
+    unringed(cell, -20, 4, rows=2)
+    ring(cell, around(pmos(cell, 0, 0, 8, height=3), 2))
+
+
+@case
+def gr_tie_smaller_rows_ringed(cell):
+    ring(cell, around(stack(cell, 0, 4, 2), 2))
+    unringed(cell, 20, 8, height=3)
 
 
 # A second PMOS in the pass device's NWell counts as part of it.

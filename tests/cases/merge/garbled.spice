@@ -1,0 +1,3 @@
+.subckt cell A B G VSS
+X0 A G B VSS sg13_hv_nmos ad=0.95p pd=5.38u as=0.95x ps=5.38u w=5u l=1u pre_layout=0
+.ends

@@ -9,17 +9,17 @@ The first chip (chips/uc1.toml) is a regulator on IHP SG13G2: VIN 3.0 to 3.6 V, 
 On a fresh clone, from the repository root:
 
 ```
-make          # Python environment, gm/ID tables, sizing, netlists and layouts
+make          # Python environment, gm/ID tables, sizing, netlists, layouts and the merged extraction
 make test     # pytest, including the layout generators
 ```
 
-The first `make` creates the virtual environment build/venv with `python3 -m venv`, installs the packages listed in pyproject.toml into it and puts the repository on its path. The environment is made once and reused, and it is refreshed only when pyproject.toml changes. `make` then builds the gm/ID tables, sizes the cells and writes their netlists, benches and layouts. `make test` brings the tables and layouts up to date and runs pytest in the same environment. `make PYTHON=...` uses another interpreter and skips the environment, and `make JOBS=3` runs at most three ngspice processes at a time (the default is one per core). `make benchmark` times the loop model's sweep of the three loops against the ngspice loop testbench at every corner and prints the ratio of the two times and their largest disagreement; it is not part of the tests.
+The first `make` creates the virtual environment build/venv with `python3 -m venv`, installs the packages listed in pyproject.toml into it and puts the repository on its path. The environment is made once and reused, and it is refreshed only when pyproject.toml changes. `make` then builds the gm/ID tables, sizes the cells and writes their netlists, benches and layouts. Last, it has `signoff extract` extract the regulator ldo with Magic and merges the parallel fingers of that netlist back into multi-finger devices (omegapole/merge.py, into build/merged/ldo.spice). The regulator's testbenches run on this netlist, because with every finger as its own device they take four to seven times longer. `make test` brings the tables and layouts up to date and runs pytest in the same environment. `make PYTHON=...` uses another interpreter and skips the environment, and `make JOBS=3` runs at most three ngspice processes at a time (the default is one per core). `build/venv/bin/python -m omegapole.netcap build/extracted/ldo.spice NET ...` sums the wiring capacitance of nets of an extraction. `make doc/ldo.png` renders the floorplan picture of the design notes from build/gds/ldo.gds. `make benchmark` times the loop model's sweep of the three loops against the ngspice loop testbench at every corner and prints the ratio of the two times and their largest disagreement; it is not part of the tests.
 
 The rest comes with the machine: Python 3.11 or newer with venv, ngspice 45 with OSDI, KLayout, Magic and Netgen, the ihp-sg13g2 kit under $PDK_ROOT (default /opt/pdk), and `signoff`, the sign-off command. Every Python package that the project imports (numpy, scipy, klayout for our own layout checks, and pytest) is served by PyPI, so no substitute is used. `.ci/run` runs the two commands above, fails if the sizing reports, netlists or benches differ from the committed ones, and then runs `signoff run signoff/ldo.toml`.
 
 ## Sign-off
 
-`signoff run signoff/ldo.toml` judges the layouts (drc, lvs, pex) and the specification rows on the extracted netlists. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending, which lists what is not built or not met yet, and CI prints that list. signoff/ldo.limits.toml and the locked rows of signoff/pending are copies of the project's locked specification and are never edited here.
+`signoff run signoff/ldo.toml` judges the layouts (drc, lvs, pex) and the specification rows on the extracted netlists. For ldo it takes the merged netlist named by `extracted` in signoff/ldo.toml, which it matches against the schematic and whose capacitance it compares with Magic's. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending, which lists what is not built or not met yet, and CI prints that list. signoff/ldo.limits.toml and the locked rows of signoff/pending are copies of the project's locked specification and are never edited here.
 
 ## Layout of the repository
 
@@ -30,7 +30,7 @@ The rest comes with the machine: Python 3.11 or newer with venv, ngspice 45 with
 | sizing/ | sizing reports written by `omegapole size`, with the predictions for each corner |
 | netlist/ | cell netlists written by `omegapole emit` |
 | benches/ | signoff benches (written by `omegapole emit`) and their post scripts |
-| layout/ | KLayout Python generators, one per cell, and the primitives they share (row engine, wide array, MIM and rppd blocks) |
+| layout/ | KLayout Python generators, one per cell, the primitives they share (row engine, wide array, MIM and rppd blocks), the block placer with its Metal4 channel, and the floorplan renderer |
 | checks/ | our own layout checks: the guard ring around MP, latch-up reach LU.b and the wide-metal spacing rules |
 | signoff/ | signoff configuration, the locked limits and the pending list |
 | tests/ | pytest, with tests/cases (our inputs), tests/fixtures (files from elsewhere) and tests/faults (patches) |
