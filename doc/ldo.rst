@@ -318,7 +318,7 @@ X was compared with a hand calculation on the layout before the dummies were add
 Results after extraction
 ------------------------
 
-The figures below come from ``signoff run signoff/ldo.toml`` (signoff 1.6c) of 2026-12-24 on the tree of the commit that drew ldo, at the five corners and in 40 mismatch samples at tt. Every row of ldo is judged on the extracted netlist with its fingers merged (section "Layout"). The run gave SIGNOFF OPEN, with drc, lvs, pex, lock and the four faults passed, and the spec check took 440 s and the faults 528 s on 8 cores. As in "Results on the schematic", a row with samples is run in the samples only and its ROW_corners row gives the five corners. Margin is the distance to the nearer limit, over samples and corners.
+The figures below come from ``signoff run signoff/ldo.toml`` (signoff 1.6c) of 2026-12-24 on the tree of commit 62a062b, at the five corners and in 40 mismatch samples at tt. Every row of ldo is judged on the extracted netlist with its fingers merged (section "Layout"). The run gave SIGNOFF OPEN, with drc, lvs, pex, lock and the four faults passed, and the spec check took 440 s and the faults 528 s on 8 cores. As in "Results on the schematic", a row with samples is run in the samples only and its ROW_corners row gives the five corners. Margin is the distance to the nearer limit, over samples and corners.
 
 ======================== =============== ========================= ========================= ========= ======
 row                      limit           worst in 40 samples (tt)  worst at the five corners margin    status
