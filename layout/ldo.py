@@ -84,7 +84,7 @@ def draw(layout, sizing):
     devices = top["devices"]
 
     # BLOCKS OUTSIDE THE CORE
-    lower, upper, outside = [], [], set()
+    outside = set()
     pass_entry = [entry for entry in devices if entry.get("cell") == "ldo_pass"]
     cap_entry = [entry for entry in devices if entry.get("cell") == "ldo_cap"]
     if len(pass_entry) != 1 or len(cap_entry) != 1:
@@ -125,7 +125,7 @@ def draw(layout, sizing):
         core.split(name, parts)
     core.widths.update(CORE_WIDTHS)
     rows = [core.row(order, flip) for order, flip in ROWS]
-    for row, (order, _) in zip(rows, ROWS):
+    for row in rows:
         strap = "VIN" if row.kind == "pmos" else "VSS"
         if any(getattr(item, "net", None) == strap for item in row.items):
             core.strap(strap, row, width=2.0, gap=0.4)
