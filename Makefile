@@ -46,7 +46,7 @@ netlist: $(SETUP)
 
 layout: $(GDS)
 
-build/gds/%.gds: layout/%.py layout/analog.py sizing/%.json
+build/gds/%.gds: layout/%.py layout/analog.py layout/blocks.py sizing/%.json
 	@mkdir -p build/gds
 	klayout -zz -r layout/$*.py
 

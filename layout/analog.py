@@ -4,29 +4,11 @@ import os
 
 import pya
 
+from blocks import LAYERS, Block, LayoutError, Pin, box, dbu
 
-class LayoutError(Exception):
-    pass
-
-
-# LAYERS
-LAYERS = {
-    "Activ": (1, 0),
-    "GatPoly": (5, 0),
-    "Cont": (6, 0),
-    "Metal1": (8, 0),
-    "Metal2": (10, 0),
-    "pSD": (14, 0),
-    "Via1": (19, 0),
-    "Via2": (29, 0),
-    "Metal3": (30, 0),
-    "NWell": (31, 0),
-    "ThickGateOx": (44, 0),
-}
 LABEL_LAYER = (30, 25)     # Metal3 text
 
 # RULES AND PITCHES (um)
-GRID = 0.005
 CONT = 0.16
 POLY_CONT_ENCLOSURE = 0.07
 M1_CONT_ENDCAP = 0.05
@@ -60,14 +42,6 @@ LATCHUP_STEP = 0.2
 
 MODELS = {"sg13_hv_pmos": ("pmos", "pmosHV"), "sg13_hv_nmos": ("nmos", "nmosHV")}
 PINS = ("d", "g", "s", "b")
-
-
-def dbu(value):
-    return int(round(value / GRID)) * int(round(GRID * 1000))
-
-
-def box(x0, y0, x1, y1):
-    return pya.Box(dbu(x0), dbu(y0), dbu(x1), dbu(y1))
 
 
 def um(value):
@@ -708,7 +682,6 @@ class Cell:
     # OUTPUT
     def block(self):
         """Draw the cell as a block of a larger one: outline from the origin, ports on Metal3 at its top edge."""
-        import blocks
         self.build()
         self.draw()
         outline = self.top.dbbox()
@@ -719,8 +692,8 @@ class Cell:
         for port in self.ports:
             x, _ = self.pins[port]
             half = self.column_width(port) / 2
-            pins.append(blocks.Pin(port, "Metal3", x - half + dx, height - PIN_LENGTH, x + half + dx, height))
-        return blocks.Block(self.name, self.top, outline.width(), height, pins)
+            pins.append(Pin(port, "Metal3", x - half + dx, height - PIN_LENGTH, x + half + dx, height))
+        return Block(self.name, self.top, outline.width(), height, pins)
 
     def write(self):
         self.build()

@@ -212,6 +212,17 @@ def write(block, script_globals):
     return path
 
 
+def main(draw, script_globals):
+    """Draw a block of the regulator from sizing/ldo.json, or the file given by -rd sizing=, and write it.
+
+    The layout comes back with the block, because a cell outlives its layout only while the layout is held."""
+    sizing = script_globals.get("sizing") or os.path.join(repo_root(script_globals), "sizing", "ldo.json")
+    layout = new_layout()
+    block = draw(layout, sizing)
+    write(block, script_globals)
+    return layout, block
+
+
 def repo_root(script_globals):
     script = script_globals.get("__file__")
     here = os.path.dirname(os.path.abspath(script)) if script else os.getcwd()

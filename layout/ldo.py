@@ -140,10 +140,7 @@ def draw(layout, sizing):
 
 
 if __name__ == "__main__":
-    root = blocks.repo_root(globals())
-    layout = blocks.new_layout()
-    block = draw(layout, globals().get("sizing") or os.path.join(root, "sizing", "ldo.json"))
-    blocks.write(block, globals())
+    layout, block = blocks.main(draw, globals())
     for item in block.placed:
         print("  %-18s at (%7.2f, %7.2f), %7.2f x %7.2f um" % (item.block.name, item.x, item.y,
                                                             item.block.width, item.block.height))

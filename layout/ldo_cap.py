@@ -17,7 +17,4 @@ def draw(layout, sizing):
 
 
 if __name__ == "__main__":
-    root = blocks.repo_root(globals())
-    layout = blocks.new_layout()
-    block = draw(layout, globals().get("sizing") or os.path.join(root, "sizing", "ldo.json"))
-    blocks.write(block, globals())
+    layout, block = blocks.main(draw, globals())

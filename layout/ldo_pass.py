@@ -47,10 +47,7 @@ def draw(layout, sizing):
 
 
 if __name__ == "__main__":
-    root = blocks.repo_root(globals())
-    layout = blocks.new_layout()
-    block = draw(layout, globals().get("sizing") or os.path.join(root, "sizing", "ldo.json"))
-    blocks.write(block, globals())
+    layout, block = blocks.main(draw, globals())
     print("%s: rows %s, %d ntap bands, farthest P+ %.2f um from an ntap at (%.2f, %.2f)"
           % (NAME, block.rows, block.bands, block.reach, block.reach_spot[0], block.reach_spot[1]))
     for pin in block.pins:

@@ -146,10 +146,7 @@ def ring_layer(cell, layer, found, reach):
 def parse(devices, amps):
     found = []
     for index, entry in enumerate(devices):
-        try:
-            found.append(analog.Device(entry, index))
-        except analog.LayoutError as error:
-            raise LayoutError(str(error))
+        found.append(analog.Device(entry, index))
     if not found:
         raise LayoutError("no device to draw")
     names = [device.name for device in found]
@@ -241,10 +238,7 @@ class Maker:
         if key not in self.made:
             entry = {"name": device.name, "model": device.model, "pins": device.pins,
                      "w_um": round(device.finger * ng, 6), "l_um": device.l, "ng": ng}
-            try:
-                self.made[key] = analog.Transistor(self.layout, analog.Device(entry, 0))
-            except analog.LayoutError as error:
-                raise LayoutError(str(error))
+            self.made[key] = analog.Transistor(self.layout, analog.Device(entry, 0))
         return self.made[key]
 
 

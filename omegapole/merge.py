@@ -13,18 +13,26 @@ import sys
 MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
 SUMMED = ("w", "ad", "as", "pd", "ps")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-NUMBER = re.compile(r"^([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)([fpnum]?)$")
+NUMBER = re.compile(r"^([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)([fpnum]?)F?$")
 
 
 class MergeError(Exception):
     pass
 
 
-def value(text, where):
+def number(text):
+    """A SPICE number with an optional scale letter (f to m) and unit F, or None."""
     match = NUMBER.match(text)
     if not match:
-        raise MergeError("%s: cannot read the number %r" % (where, text))
+        return None
     return float(match.group(1)) * SCALE[match.group(2)]
+
+
+def value(text, where):
+    found = number(text)
+    if found is None:
+        raise MergeError("%s: cannot read the number %r" % (where, text))
+    return found
 
 
 def parse_mos(line, number):

@@ -1,10 +1,9 @@
 import argparse
-import re
 import sys
 from collections import defaultdict
 
-NUMBER = re.compile(r"^(\d*\.?\d+(?:[eE][-+]?\d+)?)([fpnum]?)F?$")
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+from omegapole.merge import number
+
 SHOWN = 3
 
 
@@ -13,10 +12,10 @@ class NetcapError(Exception):
 
 
 def farads(text, where):
-    match = NUMBER.match(text)
-    if not match:
+    found = number(text)
+    if found is None or text.startswith(("-", "+")):
         raise NetcapError("%s: %r is not a capacitance" % (where, text))
-    return float(match.group(1)) * SCALE[match.group(2)]
+    return found
 
 
 def read_capacitors(text):

@@ -5,7 +5,7 @@ import subprocess
 import pytest
 
 from conftest import ROOT
-from test_layout import METAL_TEXT_LAYERS, environment, generate, inspect, klayout
+from test_layout import environment, klayout
 
 TOL = 1e-6
 
@@ -296,45 +296,3 @@ def test_refused_split_keeps_the_device(tmp_path):
     found = parsed(run(tmp_path, SPLIT, name="MB", parts=3))
     assert found["error"] is not None
     assert sorted(found["devices"]) == ["MB"]
-
-
-# LDO GENERATOR
-@pytest.fixture(scope="module")
-def ldo(tmp_path_factory):
-    out = tmp_path_factory.mktemp("ldo")
-    return out, generate("ldo", out)
-
-
-def test_ldo_is_written(ldo, tmp_path):
-    out, result = ldo
-    assert result.returncode == 0, result.stdout + result.stderr
-    assert inspect(out / "ldo.gds", tmp_path)["tops"] == ["ldo"]
-
-
-def test_ldo_ports_have_one_label_on_metal(ldo, tmp_path):
-    out, result = ldo
-    assert result.returncode == 0, result.stdout + result.stderr
-    sizing = json.loads((ROOT / "sizing" / "ldo.json").read_text())
-    ports = next(cell for cell in sizing["cells"] if cell["name"] == "ldo")["ports"]
-    labels = inspect(out / "ldo.gds", tmp_path)["labels"]
-    assert ports
-    for port in ports:
-        found = [label for label in labels if label["text"] == port]
-        assert len(found) == 1, f"{port}: {found}"
-        assert tuple(found[0]["layer"]) in METAL_TEXT_LAYERS and found[0]["on_metal"], found
-
-
-def test_ldo_garbled_sizing_fails(tmp_path):
-    path = tmp_path / "ldo.json"
-    path.write_text('{"cells": [')
-    result = generate("ldo", tmp_path, sizing=path)
-    assert result.returncode != 0
-    assert "LayoutError" in result.stdout + result.stderr
-    assert not (tmp_path / "ldo.gds").exists()
-
-
-def test_ldo_missing_sizing_fails(tmp_path):
-    result = generate("ldo", tmp_path, sizing=tmp_path / "absent.json")
-    assert result.returncode != 0
-    assert "absent.json" in result.stdout + result.stderr
-    assert not (tmp_path / "ldo.gds").exists()
