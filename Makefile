@@ -16,6 +16,13 @@ export PYTHONPATH := $(CURDIR)
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMEGAPOLE_JOBS := $(JOBS)
 
+# KLAYOUT RUNS
+# The kit's PCell library writes its preprocessed modules into the temporary folder under fixed
+# names and deletes them after loading, so two runs at once race on the same files. Every run gets
+# its own folder under build/tmp, removed on exit with KLayout's status kept.
+KLAYOUT = mkdir -p build/tmp && scratch=$$(mktemp -d $(CURDIR)/build/tmp/$(@F).XXXXXX) \
+	&& trap 'rm -rf "$$scratch"' EXIT && TMPDIR=$$scratch klayout -zz
+
 GDS := $(CELLS:%=build/gds/%.gds)
 
 .PHONY: all tables size netlist layout extracted test benchmark signoff clean
@@ -48,20 +55,20 @@ layout: $(GDS)
 
 build/gds/%.gds: layout/%.py layout/analog.py layout/blocks.py sizing/%.json
 	@mkdir -p build/gds
-	klayout -zz -r layout/$*.py
+	$(KLAYOUT) -r layout/$*.py
 
 build/gds/ldo_pass.gds: layout/ldo_pass.py layout/wide.py layout/blocks.py layout/analog.py sizing/ldo.json
 	@mkdir -p build/gds
-	klayout -zz -r layout/ldo_pass.py
+	$(KLAYOUT) -r layout/ldo_pass.py
 
 build/gds/ldo_cap.gds: layout/ldo_cap.py layout/passive.py layout/blocks.py sizing/ldo.json
 	@mkdir -p build/gds
-	klayout -zz -r layout/ldo_cap.py
+	$(KLAYOUT) -r layout/ldo_cap.py
 
 build/gds/ldo.gds: layout/ldo.py layout/placer.py layout/ldo_pass.py layout/ldo_cap.py layout/wide.py \
 		layout/passive.py layout/blocks.py layout/analog.py sizing/ldo.json
 	@mkdir -p build/gds
-	klayout -zz -r layout/ldo.py
+	$(KLAYOUT) -r layout/ldo.py
 
 # The regulator's benches run on Magic's extraction with its parallel fingers merged, as the schematic
 # draws them; signoff matches this netlist against the schematic and compares its capacitance.
@@ -73,7 +80,7 @@ build/merged/ldo.spice: build/gds/ldo.gds netlist/ldo.spice omegapole/merge.py $
 	$(PYTHON) -m omegapole.merge build/extracted/ldo.spice $@
 
 doc/ldo.png: build/gds/ldo.gds layout/render.py
-	klayout -zz -r layout/render.py -rd gds=$< -rd cell=ldo -rd png=$@
+	$(KLAYOUT) -r layout/render.py -rd gds=$< -rd cell=ldo -rd png=$@
 
 test: $(SETUP) tables layout
 	$(PYTHON) -m pytest -q
@@ -86,4 +93,4 @@ signoff: layout extracted
 	signoff run signoff/ldo.toml
 
 clean:
-	rm -rf build/gds build/signoff build/extracted build/merged
+	rm -rf build/gds build/signoff build/extracted build/merged build/tmp

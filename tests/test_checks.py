@@ -9,6 +9,7 @@ import xml.etree.ElementTree as ElementTree
 import pytest
 
 from conftest import ROOT
+from test_layout import environment
 
 CHECKS = ("guard_ring", "latchup", "wide_metal")
 PASS_DEVICE_CELLS = ("ldo_pass", "ldo")
@@ -281,7 +282,8 @@ def kit_findings(gds, cell, side, folder):
     command = ["klayout", "-b", "-r", kit, "-rd", f"input={gds}", "-rd", f"report={report}",
                "-rd", f"topcell={cell}", "-rd", "run_mode=flat", "-rd", "log=/dev/null",
                "-rd", "no_recommended=false", "-rd", f"{skip}=true"]
-    result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=600)
+    result = subprocess.run(command, cwd=folder, env=environment(folder), capture_output=True, text=True,
+                            timeout=600)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     root = ElementTree.parse(report).getroot()
     return sorted(item.findtext("category").strip("'") for item in root.iter("item"))

@@ -2,6 +2,7 @@ import json
 import os
 import shutil
 import subprocess
+import tempfile
 
 import pytest
 
@@ -37,9 +38,13 @@ def klayout():
     return path
 
 
-def environment():
+def environment(folder):
     env = dict(os.environ)
     env.setdefault("KLAYOUT_PATH", os.path.join(env.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout"))
+
+    # The kit's PCell library writes its preprocessed modules to the temporary folder under fixed
+    # names, so every run gets a folder of its own, apart from other tests and from make.
+    env["TMPDIR"] = tempfile.mkdtemp(prefix="klayout.", dir=folder)
     return env
 
 
@@ -48,14 +53,14 @@ def generate(cell, out, sizing=None):
     if sizing is not None:
         command += ["-rd", f"sizing={sizing}"]
     command += ["-r", f"layout/{cell}.py"]
-    return subprocess.run(command, cwd=ROOT, env=environment(), capture_output=True, text=True, timeout=300)
+    return subprocess.run(command, cwd=ROOT, env=environment(out), capture_output=True, text=True, timeout=300)
 
 
 def inspect(gds, tmp_path):
     script = tmp_path / "inspect.py"
     script.write_text(INSPECT)
     result = subprocess.run([klayout(), "-zz", "-rd", f"gds={gds}", "-r", str(script)],
-                            env=environment(), capture_output=True, text=True, timeout=300)
+                            env=environment(tmp_path), capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stdout + result.stderr
     line = next(line for line in result.stdout.splitlines() if line.startswith("INSPECT "))
     return json.loads(line[len("INSPECT "):])

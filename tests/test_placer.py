@@ -106,7 +106,8 @@ def run(tmp_path, text, **variables):
     for key, value in variables.items():
         command += ["-rd", f"{key}={value}"]
     command += ["-r", str(script)]
-    return subprocess.run(command, cwd=tmp_path, env=environment(), capture_output=True, text=True, timeout=300)
+    return subprocess.run(command, cwd=tmp_path, env=environment(tmp_path), capture_output=True, text=True,
+                          timeout=300)
 
 
 def parsed(result):

@@ -1,10 +1,10 @@
-import os
 import shutil
 import subprocess
 
 import pytest
 
 from conftest import ROOT
+from test_layout import environment
 
 PNG_SIGNATURE = b"\x89PNG\r\n\x1a\n"
 
@@ -13,11 +13,10 @@ def render(gds, cell, png):
     klayout = shutil.which("klayout")
     if klayout is None:
         pytest.fail("klayout is not on PATH; the floorplan render needs it")
-    env = dict(os.environ)
-    env.setdefault("KLAYOUT_PATH", os.path.join(env.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout"))
     command = [klayout, "-zz", "-r", "layout/render.py", "-rd", f"gds={gds}", "-rd", f"cell={cell}",
                "-rd", f"png={png}", "-rd", "width=400"]
-    return subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True, timeout=300)
+    return subprocess.run(command, cwd=ROOT, env=environment(png.parent), capture_output=True, text=True,
+                          timeout=300)
 
 
 def test_png_is_written(tmp_path):
