@@ -26,6 +26,7 @@ EPRB_EA prb_ea 0 vmir 0 1
 .nodeset v(vout)=1.2 v(vmir)=1.2 v(ea_drv)=1.2 v(xdut.fb)=0.6 v(vg)={vdd-0.8} v(vg_drv)={vdd-0.8} v(xdut.va2)={vdd-0.5} v(xdut.vbuf)={vdd-1.4} v(xdut.vls)={vdd-1.2} v(xdut.vset)=0.6 v(xdut.va1)=0.65
 
 .control
+* each loop's sweep starts a decade below its lowest predicted pole
 set wr_singlescale
 set wr_vecnames
 
@@ -33,10 +34,10 @@ set wr_vecnames
 alter iload dc = 0.0001
 destroy all
 alter @vprb_main[acmag] = 1
-ac dec 10 1 1e+10
+ac dec 10 100 1e+10
 alter @vprb_main[acmag] = 0
 alter @iprb_main[acmag] = 1
-ac dec 10 1 1e+10
+ac dec 10 100 1e+10
 alter @iprb_main[acmag] = 0
 let vload_re = real(ac1.v(prb_main))
 let vload_im = imag(ac1.v(prb_main))
@@ -45,10 +46,10 @@ let iload_im = imag(i(vprb_main))
 wrdata loop_main_0.txt vload_re vload_im iload_re iload_im
 destroy all
 alter @vprb_essf[acmag] = 1
-ac dec 10 1 1e+10
+ac dec 10 100 1e+10
 alter @vprb_essf[acmag] = 0
 alter @iprb_essf[acmag] = 1
-ac dec 10 1 1e+10
+ac dec 10 100 1e+10
 alter @iprb_essf[acmag] = 0
 let vload_re = real(ac1.v(prb_essf))
 let vload_im = imag(ac1.v(prb_essf))
@@ -57,10 +58,10 @@ let iload_im = imag(i(vprb_essf))
 wrdata loop_essf_0.txt vload_re vload_im iload_re iload_im
 destroy all
 alter @vprb_ea[acmag] = 1
-ac dec 10 1 1e+10
+ac dec 10 100 1e+10
 alter @vprb_ea[acmag] = 0
 alter @iprb_ea[acmag] = 1
-ac dec 10 1 1e+10
+ac dec 10 100 1e+10
 alter @iprb_ea[acmag] = 0
 let vload_re = real(ac1.v(prb_ea))
 let vload_im = imag(ac1.v(prb_ea))
@@ -72,10 +73,10 @@ wrdata loop_ea_0.txt vload_re vload_im iload_re iload_im
 alter iload dc = 0.000191938
 destroy all
 alter @vprb_main[acmag] = 1
-ac dec 10 1 1e+10
+ac dec 10 100 1e+10
 alter @vprb_main[acmag] = 0
 alter @iprb_main[acmag] = 1
-ac dec 10 1 1e+10
+ac dec 10 100 1e+10
 alter @iprb_main[acmag] = 0
 let vload_re = real(ac1.v(prb_main))
 let vload_im = imag(ac1.v(prb_main))
@@ -84,10 +85,10 @@ let iload_im = imag(i(vprb_main))
 wrdata loop_main_1.txt vload_re vload_im iload_re iload_im
 destroy all
 alter @vprb_essf[acmag] = 1
-ac dec 10 1 1e+10
+ac dec 10 100 1e+10
 alter @vprb_essf[acmag] = 0
 alter @iprb_essf[acmag] = 1
-ac dec 10 1 1e+10
+ac dec 10 100 1e+10
 alter @iprb_essf[acmag] = 0
 let vload_re = real(ac1.v(prb_essf))
 let vload_im = imag(ac1.v(prb_essf))
@@ -96,10 +97,10 @@ let iload_im = imag(i(vprb_essf))
 wrdata loop_essf_1.txt vload_re vload_im iload_re iload_im
 destroy all
 alter @vprb_ea[acmag] = 1
-ac dec 10 1 1e+10
+ac dec 10 100 1e+10
 alter @vprb_ea[acmag] = 0
 alter @iprb_ea[acmag] = 1
-ac dec 10 1 1e+10
+ac dec 10 100 1e+10
 alter @iprb_ea[acmag] = 0
 let vload_re = real(ac1.v(prb_ea))
 let vload_im = imag(ac1.v(prb_ea))
@@ -111,10 +112,10 @@ wrdata loop_ea_1.txt vload_re vload_im iload_re iload_im
 alter iload dc = 0.000368403
 destroy all
 alter @vprb_main[acmag] = 1
-ac dec 10 1 1e+10
+ac dec 10 100 1e+10
 alter @vprb_main[acmag] = 0
 alter @iprb_main[acmag] = 1
-ac dec 10 1 1e+10
+ac dec 10 100 1e+10
 alter @iprb_main[acmag] = 0
 let vload_re = real(ac1.v(prb_main))
 let vload_im = imag(ac1.v(prb_main))
@@ -123,10 +124,10 @@ let iload_im = imag(i(vprb_main))
 wrdata loop_main_2.txt vload_re vload_im iload_re iload_im
 destroy all
 alter @vprb_essf[acmag] = 1
-ac dec 10 1 1e+10
+ac dec 10 100 1e+10
 alter @vprb_essf[acmag] = 0
 alter @iprb_essf[acmag] = 1
-ac dec 10 1 1e+10
+ac dec 10 100 1e+10
 alter @iprb_essf[acmag] = 0
 let vload_re = real(ac1.v(prb_essf))
 let vload_im = imag(ac1.v(prb_essf))
@@ -135,10 +136,10 @@ let iload_im = imag(i(vprb_essf))
 wrdata loop_essf_2.txt vload_re vload_im iload_re iload_im
 destroy all
 alter @vprb_ea[acmag] = 1
-ac dec 10 1 1e+10
+ac dec 10 100 1e+10
 alter @vprb_ea[acmag] = 0
 alter @iprb_ea[acmag] = 1
-ac dec 10 1 1e+10
+ac dec 10 100 1e+10
 alter @iprb_ea[acmag] = 0
 let vload_re = real(ac1.v(prb_ea))
 let vload_im = imag(ac1.v(prb_ea))
@@ -150,10 +151,10 @@ wrdata loop_ea_2.txt vload_re vload_im iload_re iload_im
 alter iload dc = 0.000707107
 destroy all
 alter @vprb_main[acmag] = 1
-ac dec 10 1 1e+10
+ac dec 10 100 1e+10
 alter @vprb_main[acmag] = 0
 alter @iprb_main[acmag] = 1
-ac dec 10 1 1e+10
+ac dec 10 100 1e+10
 alter @iprb_main[acmag] = 0
 let vload_re = real(ac1.v(prb_main))
 let vload_im = imag(ac1.v(prb_main))
@@ -162,10 +163,10 @@ let iload_im = imag(i(vprb_main))
 wrdata loop_main_3.txt vload_re vload_im iload_re iload_im
 destroy all
 alter @vprb_essf[acmag] = 1
-ac dec 10 1 1e+10
+ac dec 10 100 1e+10
 alter @vprb_essf[acmag] = 0
 alter @iprb_essf[acmag] = 1
-ac dec 10 1 1e+10
+ac dec 10 100 1e+10
 alter @iprb_essf[acmag] = 0
 let vload_re = real(ac1.v(prb_essf))
 let vload_im = imag(ac1.v(prb_essf))
@@ -174,10 +175,10 @@ let iload_im = imag(i(vprb_essf))
 wrdata loop_essf_3.txt vload_re vload_im iload_re iload_im
 destroy all
 alter @vprb_ea[acmag] = 1
-ac dec 10 1 1e+10
+ac dec 10 100 1e+10
 alter @vprb_ea[acmag] = 0
 alter @iprb_ea[acmag] = 1
-ac dec 10 1 1e+10
+ac dec 10 100 1e+10
 alter @iprb_ea[acmag] = 0
 let vload_re = real(ac1.v(prb_ea))
 let vload_im = imag(ac1.v(prb_ea))
@@ -186,13 +187,13 @@ let iload_im = imag(i(vprb_ea))
 wrdata loop_ea_3.txt vload_re vload_im iload_re iload_im
 
 * LOAD 4
-alter iload dc = 0.001357209
+alter iload dc = 0.00135721
 destroy all
 alter @vprb_main[acmag] = 1
-ac dec 10 1 1e+10
+ac dec 10 100 1e+10
 alter @vprb_main[acmag] = 0
 alter @iprb_main[acmag] = 1
-ac dec 10 1 1e+10
+ac dec 10 100 1e+10
 alter @iprb_main[acmag] = 0
 let vload_re = real(ac1.v(prb_main))
 let vload_im = imag(ac1.v(prb_main))
@@ -201,10 +202,10 @@ let iload_im = imag(i(vprb_main))
 wrdata loop_main_4.txt vload_re vload_im iload_re iload_im
 destroy all
 alter @vprb_essf[acmag] = 1
-ac dec 10 1 1e+10
+ac dec 10 100 1e+10
 alter @vprb_essf[acmag] = 0
 alter @iprb_essf[acmag] = 1
-ac dec 10 1 1e+10
+ac dec 10 100 1e+10
 alter @iprb_essf[acmag] = 0
 let vload_re = real(ac1.v(prb_essf))
 let vload_im = imag(ac1.v(prb_essf))
@@ -213,10 +214,10 @@ let iload_im = imag(i(vprb_essf))
 wrdata loop_essf_4.txt vload_re vload_im iload_re iload_im
 destroy all
 alter @vprb_ea[acmag] = 1
-ac dec 10 1 1e+10
+ac dec 10 100 1e+10
 alter @vprb_ea[acmag] = 0
 alter @iprb_ea[acmag] = 1
-ac dec 10 1 1e+10
+ac dec 10 100 1e+10
 alter @iprb_ea[acmag] = 0
 let vload_re = real(ac1.v(prb_ea))
 let vload_im = imag(ac1.v(prb_ea))
@@ -225,13 +226,13 @@ let iload_im = imag(i(vprb_ea))
 wrdata loop_ea_4.txt vload_re vload_im iload_re iload_im
 
 * LOAD 5
-alter iload dc = 0.002605004
+alter iload dc = 0.002605
 destroy all
 alter @vprb_main[acmag] = 1
-ac dec 10 1 1e+10
+ac dec 10 100 1e+10
 alter @vprb_main[acmag] = 0
 alter @iprb_main[acmag] = 1
-ac dec 10 1 1e+10
+ac dec 10 100 1e+10
 alter @iprb_main[acmag] = 0
 let vload_re = real(ac1.v(prb_main))
 let vload_im = imag(ac1.v(prb_main))
@@ -240,10 +241,10 @@ let iload_im = imag(i(vprb_main))
 wrdata loop_main_5.txt vload_re vload_im iload_re iload_im
 destroy all
 alter @vprb_essf[acmag] = 1
-ac dec 10 1 1e+10
+ac dec 10 100 1e+10
 alter @vprb_essf[acmag] = 0
 alter @iprb_essf[acmag] = 1
-ac dec 10 1 1e+10
+ac dec 10 100 1e+10
 alter @iprb_essf[acmag] = 0
 let vload_re = real(ac1.v(prb_essf))
 let vload_im = imag(ac1.v(prb_essf))
@@ -252,10 +253,10 @@ let iload_im = imag(i(vprb_essf))
 wrdata loop_essf_5.txt vload_re vload_im iload_re iload_im
 destroy all
 alter @vprb_ea[acmag] = 1
-ac dec 10 1 1e+10
+ac dec 10 100 1e+10
 alter @vprb_ea[acmag] = 0
 alter @iprb_ea[acmag] = 1
-ac dec 10 1 1e+10
+ac dec 10 100 1e+10
 alter @iprb_ea[acmag] = 0
 let vload_re = real(ac1.v(prb_ea))
 let vload_im = imag(ac1.v(prb_ea))
@@ -267,10 +268,10 @@ wrdata loop_ea_5.txt vload_re vload_im iload_re iload_im
 alter iload dc = 0.005
 destroy all
 alter @vprb_main[acmag] = 1
-ac dec 10 1 1e+10
+ac dec 10 100 1e+10
 alter @vprb_main[acmag] = 0
 alter @iprb_main[acmag] = 1
-ac dec 10 1 1e+10
+ac dec 10 100 1e+10
 alter @iprb_main[acmag] = 0
 let vload_re = real(ac1.v(prb_main))
 let vload_im = imag(ac1.v(prb_main))
@@ -279,10 +280,10 @@ let iload_im = imag(i(vprb_main))
 wrdata loop_main_6.txt vload_re vload_im iload_re iload_im
 destroy all
 alter @vprb_essf[acmag] = 1
-ac dec 10 1 1e+10
+ac dec 10 100 1e+10
 alter @vprb_essf[acmag] = 0
 alter @iprb_essf[acmag] = 1
-ac dec 10 1 1e+10
+ac dec 10 100 1e+10
 alter @iprb_essf[acmag] = 0
 let vload_re = real(ac1.v(prb_essf))
 let vload_im = imag(ac1.v(prb_essf))
@@ -291,10 +292,10 @@ let iload_im = imag(i(vprb_essf))
 wrdata loop_essf_6.txt vload_re vload_im iload_re iload_im
 destroy all
 alter @vprb_ea[acmag] = 1
-ac dec 10 1 1e+10
+ac dec 10 100 1e+10
 alter @vprb_ea[acmag] = 0
 alter @iprb_ea[acmag] = 1
-ac dec 10 1 1e+10
+ac dec 10 100 1e+10
 alter @iprb_ea[acmag] = 0
 let vload_re = real(ac1.v(prb_ea))
 let vload_im = imag(ac1.v(prb_ea))

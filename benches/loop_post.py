@@ -111,6 +111,11 @@ def margin(frequencies, ratios, label=""):
     return min(crossings)
 
 
+def gain_db(ratios):
+    """|T| in dB at the first frequency of the sweep, which starts below the loop's lowest pole."""
+    return 20.0 * math.log10(abs(ratios[0]))
+
+
 # SIZING FILE
 def sizing(path, corner):
     try:
@@ -191,9 +196,13 @@ def main(argv):
         raise PostError("SIGNOFF_CORNER and SIGNOFF_DIR must be set")
     loads, light_model, heavy_model = sizing(Path("sizing") / "ldo.json", corner)
 
-    results = {}
+    results, gains = {}, {}
     for name, paths in loop_files(folder, len(loads)).items():
-        results[name] = [margin(*read_loop(path), label=path.name) for path in paths]
+        results[name], gains[name] = [], []
+        for path in paths:
+            frequencies, ratios = read_loop(path)
+            results[name].append(margin(frequencies, ratios, label=path.name))
+            gains[name].append(gain_db(ratios))
 
     figures = []
     for name, prefix in (("main", "pm"), ("ea", "pm_ea"), ("essf", "pm_essf")):
@@ -209,6 +218,9 @@ def main(argv):
     for name in LOOPS:
         for index, (pm, ugf) in enumerate(results[name]):
             figures += [(f"{name}_load{index}_pm_deg", f"{pm:.3f}"), (f"{name}_load{index}_ugf_hz", f"{ugf:.6g}")]
+    for name in LOOPS:
+        figures += [(f"{name}_load{index}_gain_lf_db", f"{gain:.3f}") for index, gain in enumerate(gains[name])]
+        figures.append((f"{name}_gain_lf_db", f"{min(gains[name]):.3f}"))
     for name, value in figures:
         print(f"{name} = {value}")
 

@@ -147,6 +147,9 @@ def test_nodesets_name_inner_nodes_through_the_instance(report):
 
 @pytest.mark.parametrize("name", list(bench.LDO_TITLES))
 def test_ldo_benches_feed_the_block_and_join_the_breaks_outside_the_loop_bench(report, name):
+    # the loop sweeps start below the poles that the model predicts
+    poles = {"main": 2e3, "essf": 8e3, "ea": 4e3}
+    report = dict(report, predictions={"tt": {"pole_lowest_hz": poles}})
     text = bench.ldo_deck(report, "sizing/ldo.json", name)
     assert text.startswith("* ")
     assert bench.DUT in text

@@ -67,7 +67,8 @@ def test_full_expression_matches_ngspice_ac(cell, table_root, tmp_path):
     assert abs(complex(real, imaginary)) == pytest.approx(real, rel=1e-3)
     model = float(abs(circuit.impedance(op, "OUT")))
     assert model == pytest.approx(real, rel=0.10)
-    assert sizing["predictions"]["tt"]["rout_full_ohm"] == pytest.approx(model, rel=1e-6)
+    # the report holds six significant digits
+    assert sizing["predictions"]["tt"]["rout_full_ohm"] == pytest.approx(model, rel=1e-5)
 
 
 def test_sizing_reproduces_the_committed_reports(table_root, tmp_path):
@@ -96,7 +97,7 @@ def test_a_bias_that_starves_m5_is_refused(table_root):
 def test_prediction_on_the_bench_keeps_its_sign(table_root):
     corner, sizing, circuit, op = _model("ldo_essf", "tt", table_root)
     figures = buffer.predict("ldo_essf", circuit, op)
-    assert figures["rout_full_ohm"] == pytest.approx(sizing["predictions"]["tt"]["rout_full_ohm"], rel=1e-6)
+    assert figures["rout_full_ohm"] == pytest.approx(sizing["predictions"]["tt"]["rout_full_ohm"], rel=1e-5)
     op.devices["M6"] = dict(op.devices["M6"], gm=-op.devices["M6"]["gm"])
     assert circuit.impedance(op, "OUT") < 0
     with pytest.raises(buffer.BufferError, match="ldo_essf: .* output resistance of -"):

@@ -224,6 +224,91 @@ def test_startup_ramp_loads_and_time_budget():
     assert lines.count("meas tran vout_settled_v find v(vout) at=50u") == 2
 
 
+# REGULATOR LOOP BENCH
+def _with_poles(poles):
+    """The regulator's sizing with pole_lowest_hz of each corner, {corner: {loop: Hz}}, in its predictions."""
+    sizing = _sizing("ldo")
+    sizing["predictions"] = {corner: {"pole_lowest_hz": dict(loops)} for corner, loops in poles.items()}
+    return sizing
+
+
+def _loop_sweeps(sizing):
+    """The two sweep lines ahead of each wrdata line of the loop deck, by loop."""
+    found, sweeps = {}, []
+    for line in bench.ldo_deck(sizing, "sizing/ldo.json", "loop").splitlines():
+        if line.startswith("ac "):
+            sweeps.append(line)
+        if line.startswith("wrdata "):
+            found.setdefault(line.split()[1].split("_")[1], []).append(sweeps)
+            sweeps = []
+    return found
+
+
+LOW_CORNER = {"main": 0.13, "essf": 4.2e3, "ea": 10.0}
+HIGH_CORNER = {"main": 2.5, "essf": 1.1e3, "ea": 9.99}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_loop_sweeps_start_a_decade_below_the_lowest_pole(order):
+    corners = list({"ss_cold": LOW_CORNER, "ff_hot": HIGH_CORNER}.items())[::order]
+    found = _loop_sweeps(_with_poles(dict(corners)))
+    loads = len(_sizing("ldo")["bench"]["loads_a"])
+    # 10 Hz against 9.99 Hz at the other corner: the lesser sets the start, 0.1 Hz and not 1 Hz
+    for loop, start in (("main", "0.01"), ("essf", "100"), ("ea", "0.1")):
+        assert found[loop] == [[f"ac dec 10 {start} 1e+10"] * 2] * loads, loop
+
+
+@pytest.mark.parametrize("pole, start", [(10.0, "1"), (9.99, "0.1"), (10.01, "1"), (1e-3, "0.0001"),
+                                         (9.99e10, "1e+09")])
+def test_loop_sweep_start_on_and_beside_a_decade(pole, start):
+    poles = {"tt": {"main": pole, "essf": 1e4, "ea": 1e4}, "ss_hot": {"main": 2e11, "essf": 1e4, "ea": 1e4}}
+    found = _loop_sweeps(_with_poles(poles))
+    assert {pair[0] for pair in found["main"]} == {f"ac dec 10 {start} 1e+10"}
+    assert {pair[0] for pair in found["essf"]} == {"ac dec 10 1000 1e+10"}
+
+
+def test_loop_sweep_with_no_room_below_the_stop_fails():
+    poles = {"tt": {"main": 1e11, "essf": 1e4, "ea": 1e4}}
+    with pytest.raises(bench.BenchError, match="main loop's lowest pole, 1e\\+11 Hz, leaves no sweep"):
+        bench.ldo_deck(_with_poles(poles), "sizing/ldo.json", "loop")
+
+
+def test_loop_sweep_without_the_poles_fails():
+    sizing = _with_poles({"tt": HIGH_CORNER, "ss_hot": LOW_CORNER})
+    del sizing["predictions"]["ss_hot"]["pole_lowest_hz"]
+    with pytest.raises(bench.BenchError, match="no pole_lowest_hz of the main loop at ss_hot"):
+        bench.ldo_deck(sizing, "sizing/ldo.json", "loop")
+    del sizing["predictions"]
+    with pytest.raises(bench.BenchError, match="no predictions"):
+        bench.ldo_deck(sizing, "sizing/ldo.json", "loop")
+
+
+def test_loop_sweep_without_one_loop_fails():
+    sizing = _with_poles({"tt": HIGH_CORNER, "ss_hot": LOW_CORNER})
+    del sizing["predictions"]["tt"]["pole_lowest_hz"]["ea"]
+    with pytest.raises(bench.BenchError, match="no pole_lowest_hz of the ea loop at tt"):
+        bench.ldo_deck(sizing, "sizing/ldo.json", "loop")
+
+
+@pytest.mark.parametrize("value", [0, -0.5, 0.0, math.inf, -math.inf, math.nan, "10", None, True, [10.0]])
+def test_loop_sweep_with_a_garbled_pole_fails(value):
+    sizing = _with_poles({"tt": HIGH_CORNER, "ss_hot": LOW_CORNER})
+    sizing["predictions"]["ss_hot"]["pole_lowest_hz"]["essf"] = value
+    with pytest.raises(bench.BenchError, match="pole_lowest_hz of the essf loop at ss_hot must be a positive number"):
+        bench.ldo_deck(sizing, "sizing/ldo.json", "loop")
+
+
+def test_loop_poles_garbled_as_a_list_fail():
+    sizing = _with_poles({"tt": HIGH_CORNER})
+    sizing["predictions"]["tt"]["pole_lowest_hz"] = [0.13, 1.1e3, 9.99]
+    with pytest.raises(bench.BenchError, match="no pole_lowest_hz of the main loop at tt"):
+        bench.ldo_deck(sizing, "sizing/ldo.json", "loop")
+
+
+def test_loop_bench_is_emitted_from_the_sizing():
+    assert (ROOT / "benches" / "loop.sp").read_text() == _ldo_deck("loop")
+
+
 # A stand-in for ldo with VOUT and VMIR drawn by PWL sources, so that the figures of each deck can be
 # worked out from the corners. VIN carries the load through FMIR, 5 uA of IBIAS and 33 uA of RQ. The
 # deviation of VOUT from 1.2 V is scaled by 1 + gain x |load|, so that either load end can be the worse.

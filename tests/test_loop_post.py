@@ -162,6 +162,53 @@ def test_least_of_several_falling_crossings_counts(tmp_path):
         assert figures["ugf_light_hz"] == pytest.approx(ugf, rel=1e-5)
 
 
+# LOW POLES
+LOW_SWEEP = np.logspace(-2, 10, 121)  # 10 points a decade from a decade below the pole
+ONE_POLE = three_pole(10 ** (88 / 20), (0.1,))
+
+
+def test_pole_below_1_hz_read_from_a_decade_below(tmp_path):
+    ugf, pm = crossing(ONE_POLE)
+    assert pm == pytest.approx(90.0, abs=0.01)
+    write_bench(tmp_path, same_loops(loop_text(ONE_POLE, LOW_SWEEP)))
+    code, figures, stderr = run_post(tmp_path)
+    assert code == 0, stderr
+    for name in ("pm_light_deg", "pm_heavy_deg", "pm_ea_light_deg", "pm_essf_heavy_deg", "main_load0_pm_deg"):
+        assert figures[name] == pytest.approx(pm, abs=0.5)
+    assert figures["ugf_light_hz"] == pytest.approx(ugf, rel=5e-3)
+    for name in ("main", "essf", "ea"):
+        assert figures[f"{name}_gain_lf_db"] == pytest.approx(88.0, abs=0.5)
+        assert figures[f"{name}_load3_gain_lf_db"] == pytest.approx(88.0, abs=0.5)
+
+
+def test_pole_below_1_hz_with_its_sign_reversed_fails(tmp_path):
+    loops = same_loops(loop_text(ONE_POLE, LOW_SWEEP))
+    loops["ea"][2] = loop_text(lambda f: -ONE_POLE(f), LOW_SWEEP)
+    write_bench(tmp_path, loops)
+    _fails(tmp_path, "loop_ea_2.txt: phase 174.3 deg at 0.01 Hz, not a negative-feedback loop")
+
+
+def test_pole_below_1_hz_on_a_sweep_from_1_hz_fails(tmp_path):
+    # The phase at 1 Hz is already -84 deg, so a sound loop is taken for a wrong one.
+    write_bench(tmp_path, same_loops(loop_text(ONE_POLE, np.logspace(0, 10, 101))))
+    _fails(tmp_path, "phase -84.3 deg at 1 Hz, not a negative-feedback loop")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_low_frequency_gain_over_the_loads(tmp_path, order):
+    gains_db = [72.0, 80.0, 88.0, 64.0, 76.0][::order]
+    loops = {name: [loop_text(three_pole(10 ** ((gain + shift) / 20), (0.1,)), LOW_SWEEP) for gain in gains_db]
+             for name, shift in (("main", 0.0), ("essf", -6.0), ("ea", 10.0))}
+    write_bench(tmp_path, loops)
+    code, figures, stderr = run_post(tmp_path)
+    assert code == 0, stderr
+    for name, shift in (("main", 0.0), ("essf", -6.0), ("ea", 10.0)):
+        # the first point is a decade below the pole, 0.04 dB down
+        assert figures[f"{name}_gain_lf_db"] == pytest.approx(64.0 + shift, abs=0.05)
+        for index, gain in enumerate(gains_db):
+            assert figures[f"{name}_load{index}_gain_lf_db"] == pytest.approx(gain + shift, abs=0.05)
+
+
 # S2 RULE
 @pytest.mark.parametrize("margins, light, heavy", [
     ((50, 70, 65, 80, 75), 50, 65),  # worst load first

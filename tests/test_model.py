@@ -251,3 +251,41 @@ def test_committed_estimate_is_the_static_error_plus_the_fall_of_vmir():
     for corner, figures in report["predictions"].items():
         total = figures["undershoot_static_mv"] + figures["vmir_drop_mv"]
         assert figures["undershoot_estimate_mv"] == pytest.approx(total, abs=0.02), corner
+
+
+# LOWEST POLE
+
+@pytest.mark.parametrize("pole_hz", [0.1, 37.0, 2.4e3])
+def test_lowest_pole_of_a_one_pole_loop(pole_hz):
+    frequencies = model.log_frequencies(*model.LOOP_BAND_HZ)
+    ratios = 10 ** (88 / 20) / (1 + 1j * frequencies / pole_hz)
+    assert model.lowest_pole(frequencies, ratios) == pytest.approx(pole_hz, rel=0.01)
+    margin, _ = model.margin(frequencies, ratios)
+    assert margin == pytest.approx(90.0, abs=0.5)
+
+
+def test_the_lower_of_two_poles_is_found_in_either_order():
+    frequencies = model.log_frequencies(*model.LOOP_BAND_HZ)
+    for first, second in ((50.0, 5e4), (5e4, 50.0)):
+        ratios = 1e4 / ((1 + 1j * frequencies / first) * (1 + 1j * frequencies / second))
+        assert model.lowest_pole(frequencies, ratios) == pytest.approx(50.0, rel=0.01)
+
+
+def test_a_pole_too_near_the_start_or_none_fails():
+    frequencies = model.log_frequencies(*model.LOOP_BAND_HZ)
+    with pytest.raises(model.ModelError, match="too near the sweep's start"):
+        model.lowest_pole(frequencies, 1e4 / (1 + 1j * frequencies / 5e-3))
+    with pytest.raises(model.ModelError, match="never falls 3 dB"):
+        model.lowest_pole(frequencies, np.full(len(frequencies), 0.5 + 0j))
+
+
+def test_the_loop_testbench_starts_a_decade_below_every_predicted_pole():
+    from omegapole.emit import bench
+    sizing = json.loads((ROOT / "sizing" / "ldo.json").read_text())
+    starts = bench.loop_starts(sizing)
+    for loop, start in starts.items():
+        lowest = min(figures["pole_lowest_hz"][loop] for figures in sizing["predictions"].values())
+        assert start <= lowest / 10
+    text = (ROOT / "benches" / "loop.sp").read_text()
+    for loop, start in starts.items():
+        assert f"ac dec 10 {start:g} 1e+10" in text

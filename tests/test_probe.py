@@ -74,11 +74,12 @@ def analytic(f, load_a, r1, c1, ideal_driver=False):
     return first * GM2 * source * sink / (source + sink)
 
 
-def deck(loops, loads, ideal_driver=False, points=20, extra=()):
+def deck(loops, loads, ideal_driver=False, points=20, extra=(), fstart=1):
     lines = ["* ideal loops behind Tian probes", "ILOAD 0 bias dc 0", f"RB bias 0 {BIAS_OHM:g}"]
-    for name in loops:
-        lines += loop_netlist(name, **LOOPS[name], ideal_driver=ideal_driver)
-    lines += [".control", *tian_control(list(loops), loads, "ILOAD", points=points), *extra, ".endc", ".end"]
+    for name, values in loops.items():
+        lines += loop_netlist(name, **values, ideal_driver=ideal_driver)
+    lines += [".control", *tian_control(list(loops), loads, "ILOAD", fstart=fstart, points=points), *extra,
+              ".endc", ".end"]
     return "\n".join(lines)
 
 
@@ -122,6 +123,26 @@ def test_control_is_unrolled_and_restores_every_injection():
     assert not active
 
 
+def test_control_sweeps_each_probe_from_its_own_start():
+    lines = tian_control(["main", "essf", "ea"], [1e-4, 5e-3], "ILOAD", fstart={"main": 0.01, "essf": 1e3, "ea": 1})
+    sweeps, files = [], []
+    for line in lines:
+        if line.startswith("ac "):
+            sweeps.append(line)
+        if line.startswith("wrdata"):
+            files.append((line.split()[1], sweeps))
+            sweeps = []
+    expected = {"main": "ac dec 10 0.01 1e+10", "essf": "ac dec 10 1000 1e+10", "ea": "ac dec 10 1 1e+10"}
+    assert len(files) == 6
+    for name, pair in files:
+        assert pair == [expected[name.split("_")[1]]] * 2, name
+
+
+def test_control_without_a_start_for_a_probe_fails():
+    with pytest.raises(ValueError, match="no start frequency for the probes essf"):
+        tian_control(["main", "essf"], [1e-4], "ILOAD", fstart={"main": 0.01, "ea": 1})
+
+
 # NGSPICE
 def test_tian_matches_the_return_ratio_of_a_bilateral_break(kit, post, tmp_path):
     run = tmp_path / "run"
@@ -153,6 +174,27 @@ def test_tian_matches_the_return_ratio_of_a_bilateral_break(kit, post, tmp_path)
             assert float(figures[f"{name}_load{index}_ugf_hz"]) == pytest.approx(ugf, rel=5e-3)
     light = crossing(lambda f: analytic(f, LOADS[0], **LOOPS["main"]))[0]
     assert float(figures["ugf_light_err_pct"]) == pytest.approx(abs(1e6 - light) / light * 100, rel=0.01)
+
+
+def test_loop_with_its_pole_below_1_hz_from_its_own_start(kit, post, tmp_path):
+    # R1 C1 of 1 s puts the main loop's first pole at 0.16 Hz, while the EA loop keeps its own near 400 kHz.
+    loops = {"main": {"r1": 1e6, "c1": 1e-6}, "ea": LOOPS["ea"]}
+    starts = {"main": 0.01, "ea": 1e4}
+    load = 1e-3
+    files = ("loop_main_0.txt", "loop_ea_0.txt")
+    result = spice.run(deck(loops, [load], fstart=starts), kit, tmp_path, outputs=files)
+    for name, values in loops.items():
+        frequencies, ratios = post.read_loop(result.outputs[f"loop_{name}_0.txt"])
+        assert frequencies[0] == pytest.approx(starts[name], rel=1e-9)
+        checked = [f for f in (0.01, 0.1, 1.0, *CHECKED_HZ) if f >= starts[name]]
+        points, values_at = at(np.array(frequencies), np.array(ratios), checked)
+        expected = analytic(points, load, **values)
+        assert np.abs(values_at) == pytest.approx(np.abs(expected), rel=0.01)
+        assert np.degrees(np.angle(values_at / expected)) == pytest.approx(0, abs=0.5)
+        pm, ugf = post.margin(frequencies, ratios, name)
+        assert (ugf, pm) == pytest.approx(crossing(lambda f: analytic(f, load, **values)), rel=5e-3)
+        gain = 20 * math.log10(abs(analytic(starts[name], load, **values)))
+        assert post.gain_db(ratios) == pytest.approx(gain, abs=0.1)
 
 
 @pytest.mark.parametrize("ideal_driver", [True, False])

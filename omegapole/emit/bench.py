@@ -1,4 +1,5 @@
 import json
+import math
 from pathlib import Path
 
 from omegapole.emit.spice import mos_line
@@ -106,6 +107,7 @@ LDO_TITLES = {
     "startup": "Regulator start-up from a 10 us ramp of VIN into both load ends",
 }
 PROBES = (("main", "vg_drv", "vg"), ("essf", "x_drv", "x"), ("ea", "ea_drv", "vmir"))
+LOOP_STOP_HZ = 10e9
 DUT = "XDUT vin vss vout vref ibias vg_drv vg x_drv x ea_drv vmir ldo"
 
 # TRANSIENT TIMING
@@ -233,6 +235,42 @@ def _startup_runs(light, heavy):
 TRANSIENT = {"load_step": _load_step_runs, "line_step": _line_step_runs, "startup": _startup_runs}
 
 
+# LOOP SWEEPS
+
+class BenchError(Exception):
+    pass
+
+
+def loop_starts(sizing):
+    """Start of each loop's sweep: the decade at or below a tenth of its lowest predicted pole over the corners.
+
+    loop_post.py refuses a loop whose phase at the first point is far from zero, so a sweep that
+    starts above the dominant pole would fail a sound loop and read its low-frequency gain short.
+    """
+    predictions = sizing.get("predictions")
+    if not isinstance(predictions, dict) or not predictions:
+        raise BenchError("the sizing report has no predictions, so the loop sweeps have no start")
+    starts = {}
+    for loop, _, _ in PROBES:
+        poles = []
+        for corner, figures in predictions.items():
+            try:
+                pole = figures["pole_lowest_hz"][loop]
+            except (KeyError, TypeError):
+                raise BenchError(f"the sizing report has no pole_lowest_hz of the {loop} loop at {corner}: "
+                                 "size the block again") from None
+            if isinstance(pole, bool) or not isinstance(pole, (int, float)) or not math.isfinite(pole) or pole <= 0:
+                raise BenchError(f"pole_lowest_hz of the {loop} loop at {corner} must be a positive number, "
+                                 f"not {pole!r}")
+            poles.append(pole)
+        start = 10.0 ** (math.floor(math.log10(min(poles))) - 1)
+        if start >= LOOP_STOP_HZ:
+            raise BenchError(f"the {loop} loop's lowest pole, {min(poles):g} Hz, leaves no sweep below "
+                             f"{LOOP_STOP_HZ:g} Hz")
+        starts[loop] = start
+    return starts
+
+
 def ldo_deck(sizing, source, name):
     bench = sizing["bench"]
     loads = bench["loads_a"]
@@ -291,7 +329,9 @@ def ldo_deck(sizing, source, name):
                       f"let vn_uvrms = noise{2 * index + 2}.onoise_total * 1e6", "print vn_uvrms"]
     elif name == "loop":
         from omegapole.emit import probe
-        lines += probe.tian_control([loop for loop, _, _ in PROBES], loads, "ILOAD")
+        lines += ["* each loop's sweep starts a decade below its lowest predicted pole"]
+        lines += probe.tian_control([loop for loop, _, _ in PROBES], loads, "ILOAD", fstart=loop_starts(sizing),
+                                    fstop=LOOP_STOP_HZ)
     elif name in TRANSIENT:
         lines += TRANSIENT[name](light, heavy)
     lines += [".endc", ".end", ""]

@@ -1,3 +1,5 @@
+from collections.abc import Mapping
+
 COLUMNS = ("vload_re", "vload_im", "iload_re", "iload_im")
 
 
@@ -24,10 +26,15 @@ def tian_elements(name, drive_node, load_node):
 def tian_control(probes, loads, load_source, fstart=1, fstop=10e9, points=10):
     """Control lines of the two AC runs per probe and load, each pair written to loop_{name}_{k}.txt.
 
+    fstart is either one frequency for every probe or a mapping from each probe to its own.
     Every pair starts with 'destroy all', so the voltage run is always plot ac1. Plots
     made before these lines are lost.
     """
-    sweep = f"ac dec {points} {fstart:g} {fstop:g}"
+    starts = fstart if isinstance(fstart, Mapping) else dict.fromkeys(probes, fstart)
+    missing = [name for name in probes if name not in starts]
+    if missing:
+        raise ValueError(f"no start frequency for the probes {', '.join(missing)}")
+    sweeps = {name: f"ac dec {points} {starts[name]:g} {fstop:g}" for name in probes}
     lines = ["set wr_singlescale", "set wr_vecnames"]
     for index, load in enumerate(loads):
         lines += ["", f"* LOAD {index}", f"alter {load_source.lower()} dc = {load:.9g}"]
@@ -36,10 +43,10 @@ def tian_control(probes, loads, load_source, fstart=1, fstop=10e9, points=10):
             lines += [
                 "destroy all",
                 f"alter @{voltage}[acmag] = 1",
-                sweep,
+                sweeps[name],
                 f"alter @{voltage}[acmag] = 0",
                 f"alter @{current}[acmag] = 1",
-                sweep,
+                sweeps[name],
                 f"alter @{current}[acmag] = 0",
                 f"let vload_re = real(ac1.v({sense_node(name)}))",
                 f"let vload_im = imag(ac1.v({sense_node(name)}))",

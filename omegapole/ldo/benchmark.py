@@ -69,7 +69,8 @@ def model_sweep(report, chip, table_root):
     found = {}
     for corner in chip.corners:
         tables = size.corner_tables(corner, table_root)
-        results, _ = model.loop_margins(report, corner.name, report["operating_points"][corner.name], tables)
+        results, _, _ = model.loop_margins(report, corner.name, report["operating_points"][corner.name], tables,
+                                           passives=model.corner_passives(report, corner.name))
         found[corner.name] = results
     return found
 

@@ -30,12 +30,63 @@ def _small_signal(device, nodes, tables):
     return values
 
 
-def coupling_f(report):
-    return sum(device["pf"] for device in _devices(report, "ldo").values()
+# PASSIVES AND WIRING
+
+def passive_value(device, passives=None):
+    """An rppd's ohm or a cap_cmim's pF: the kit's value at the corner where passives holds it, else as drawn."""
+    key = "ohm" if device.get("model") == "rppd" else "pf"
+    if passives is None:
+        value = device.get(key)
+    elif device["name"] in passives:
+        value = passives[device["name"]]
+    else:
+        raise ModelError(f"{device['name']}: no value at the corner's passive sections")
+    if not (isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value) and value > 0):
+        raise ModelError(f"{device['name']}: {device.get('model')} without a positive {key} value ({value!r})")
+    return value
+
+
+def corner_passives(report, corner_name):
+    try:
+        return report["passives"][corner_name]
+    except (KeyError, TypeError):
+        raise ModelError(f"the sizing report has no passive values for corner {corner_name}") from None
+
+
+def wiring_f(report):
+    """Wiring capacitance of the extracted block by net (F), or none where the report carries no table."""
+    table = report.get("wiring")
+    if table is None:
+        return {}
+    try:
+        nets = table["nets_ff"]
+        missing = [net for net in WIRING_NETS if net not in nets]
+        values = {net: float(value) * 1e-15 for net, value in nets.items()}
+    except (KeyError, TypeError, ValueError, AttributeError) as error:
+        raise ModelError(f"garbled wiring table in the sizing report ({type(error).__name__}: {error})") from None
+    if missing:
+        raise ModelError(f"the wiring table has no entry for {', '.join(missing)}")
+    bad = [net for net, value in values.items() if not (math.isfinite(value) and value >= 0)]
+    if bad:
+        raise ModelError(f"the wiring table has no valid capacitance for {', '.join(bad)}")
+    return values
+
+
+def load_capacitance(report, passives=None):
+    """CL: every cap_cmim from VOUT to VSS, with VOUT's wiring."""
+    total = sum(passive_value(device, passives) for device in flatten(report)
+                if device.get("model") == "cap_cmim" and set(device["pins"].values()) == {"VOUT", GROUND})
+    if not total > 0:
+        raise ModelError("the block has no cap_cmim from VOUT to VSS")
+    return total * 1e-12 + wiring_f(report).get("VOUT", 0.0)
+
+
+def coupling_f(report, passives=None):
+    return sum(passive_value(device, passives) for device in _devices(report, "ldo").values()
                if device.get("model") == "cap_cmim" and device["name"].startswith("CA2")) * 1e-12
 
 
-def gain(report, point, tables, frequency=math.inf):
+def gain(report, point, tables, frequency=math.inf, passives=None):
     """Gain from VOUT to VG: gm1 into the diode MRD through CA2, then M3 and the E-SSF (at unity)."""
     top = _devices(report, "ldo")
     nodes = point["nodes_v"]
@@ -45,7 +96,7 @@ def gain(report, point, tables, frequency=math.inf):
     follower = m3["gm"] / (m3["gm"] + m3["gmb"] + m3["gds"])
     load = 1 / (rd["gm"] + rd["gds"])
     if math.isfinite(frequency):
-        load = abs(load + 1 / (2j * math.pi * frequency * coupling_f(report)))
+        load = abs(load + 1 / (2j * math.pi * frequency * coupling_f(report, passives)))
     return gm1 * load * follower
 
 
@@ -58,14 +109,14 @@ def pass_gm(report, point, tables):
     return _small_signal(device, point["nodes_v"], tables)["gm"]
 
 
-def ugf_dominant(report, point, tables, steps=60):
+def ugf_dominant(report, point, tables, passives=None, steps=60):
     """Unity-gain frequency of the output-pole-dominant model, A(f) gmP / (2 pi f CL) = 1.
 
     A(f) carries the lag of VA2 (CA2 in series with the diode MRD); the crossing is found by
     bisection on log f between 1 kHz and 10 GHz.
     """
-    gmp, cl = pass_gm(report, point, tables), report["bench"]["cl_f"]
-    loop = lambda f: gain(report, point, tables, f) * gmp / (2 * math.pi * f * cl)
+    gmp, cl = pass_gm(report, point, tables), load_capacitance(report, passives)
+    loop = lambda f: gain(report, point, tables, f, passives) * gmp / (2 * math.pi * f * cl)
     low, high = math.log(1e3), math.log(1e10)
     if not loop(math.exp(low)) > 1 > loop(math.exp(high)):
         raise ModelError("the output-pole-dominant loop gain does not cross unity between 1 kHz and 10 GHz")
@@ -75,11 +126,12 @@ def ugf_dominant(report, point, tables, steps=60):
     return math.exp(0.5 * (low + high))
 
 
-def vmir_drop(report, light, heavy, tables, edge_s=LOAD_EDGE_S):
+def vmir_drop(report, light, heavy, tables, edge_s=LOAD_EDGE_S, passives=None):
     """Fall of VMIR over the load edge before the EA answers: the change of M1R's current less the VMIR
     feed's between the load ends, into C1 for the time of the edge. Negative when VMIR rises."""
     top = _devices(report, "ldo")
-    c1 = sum(device["pf"] for name, device in top.items() if name == "C1" or name.startswith("C1_")) * 1e-12
+    c1 = sum(passive_value(device, passives) for name, device in top.items()
+             if name == "C1" or name.startswith("C1_")) * 1e-12
     if not c1 > 0:
         raise ModelError("the block has no C1 on VMIR")
     imbalance = [_small_signal(top["M1R"], point["nodes_v"], tables)["id"]
@@ -97,10 +149,10 @@ def undershoot_estimate(report, corner_points, tables):
     return total
 
 
-def undershoot_figures(report, points, tables):
+def undershoot_figures(report, points, tables, passives=None):
     """The static error and the fall of VMIR, which VOUT follows through M1R and M1, and their sum."""
     static = undershoot_estimate(report, points, tables)
-    drop = vmir_drop(report, points[0], points[-1], tables)
+    drop = vmir_drop(report, points[0], points[-1], tables, passives=passives)
     return {"undershoot_static_mv": round(static * 1e3, 2), "vmir_drop_mv": round(drop * 1e3, 2),
             "undershoot_estimate_mv": round((static + drop) * 1e3, 2)}
 
@@ -108,12 +160,15 @@ def undershoot_figures(report, points, tables):
 # NODAL MODEL
 
 LOOPS = ("main", "essf", "ea")
+# nets whose extracted wiring capacitance the model must have once a wiring table is read
+WIRING_NETS = ("VOUT", "VG", "VG_DRV", "X", "X_DRV", "VMIR", "EA_DRV", "EAO", "VA1", "VA2", "VR", "VBUF", "VLS",
+               "VSET", "FB", "XESSF.Y")
 BREAKS = {"main": ("VG_DRV", "VG"), "essf": ("X_DRV", "X"), "ea": ("EA_DRV", "VMIR")}
 GROUND = "VSS"
 RAILS = ("VIN", "VREF")           # ideal sources of the bench, AC ground unless driven
 SHUNT_S = 1e-12                   # the bench's rshunt=1e12 on every node
 PER_DECADE = 20
-LOOP_BAND_HZ = (1.0, 1e10)
+LOOP_BAND_HZ = (1e-3, 1e10)
 PSR_BAND_HZ = (10.0, 1e9)
 PSR_SPOT_HZ = 1e4
 PHASE_START_DEG = 60.0
@@ -227,7 +282,7 @@ def _conductance(matrix, index, a, b, siemens):
     matrix[j, i] -= siemens
 
 
-def _stamp(device, nodes, tables, overrides, index, g, c):
+def _stamp(device, nodes, tables, overrides, index, g, c, passives):
     """Add one leaf device to the matrices; return the table values of a kit MOS."""
     name, model = device["name"], device.get("model")
     if model in MODELS:
@@ -248,24 +303,20 @@ def _stamp(device, nodes, tables, overrides, index, g, c):
             _conductance(c, index, a, b, farads)
         return values
     if model == "rppd":
-        ohm = device.get("ohm")
-        if not (isinstance(ohm, (int, float)) and math.isfinite(ohm) and ohm > 0):
-            raise ModelError(f"{name}: rppd without a positive ohm value ({ohm!r})")
-        _conductance(g, index, device["pins"]["a"], device["pins"]["b"], 1.0 / ohm)
+        _conductance(g, index, device["pins"]["a"], device["pins"]["b"], 1.0 / passive_value(device, passives))
     elif model == "cap_cmim":
-        pf = device.get("pf")
-        if not (isinstance(pf, (int, float)) and math.isfinite(pf) and pf > 0):
-            raise ModelError(f"{name}: cap_cmim without a positive pf value ({pf!r})")
-        _conductance(c, index, device["pins"]["plus"], device["pins"]["minus"], pf * 1e-12)
+        _conductance(c, index, device["pins"]["plus"], device["pins"]["minus"], passive_value(device, passives) * 1e-12)
     else:
         raise ModelError(f"{name}: device model {model!r} is not modelled")
     return None
 
 
-def network(report, point, tables, overrides=None):
+def network(report, point, tables, overrides=None, passives=None):
     """The small-signal network of the whole block at one operating point.
 
     overrides maps a flat device name (XPASS.MPS) to table values that replace the looked-up ones.
+    passives maps a flat rppd or cap_cmim name to its value at the corner (drawn values without it).
+    The wiring table of the report, where it has one, adds each net's capacitance to VSS.
     """
     overrides = overrides or {}
     try:
@@ -288,11 +339,17 @@ def network(report, point, tables, overrides=None):
 
     for device in devices:
         try:
-            values = _stamp(device, nodes, tables, overrides, index, g, c)
+            values = _stamp(device, nodes, tables, overrides, index, g, c, passives)
         except (KeyError, TypeError, ValueError) as error:
             raise ModelError(f"{device['name']}: garbled device entry ({type(error).__name__}: {error})") from None
         if values is not None:
             values_by_name[device["name"]] = values
+
+    # Coupling between two nets of the table is counted on both, to VSS.
+    for net, farads in wiring_f(report).items():
+        if net not in index:
+            raise ModelError(f"wiring table net {net} is not a net of the block")
+        c[index[net], index[net]] += farads
     return Network(nets, g, c, values_by_name)
 
 
@@ -363,6 +420,23 @@ def margin(frequencies, ratios, label=""):
     return min(crossings)
 
 
+def lowest_pole(frequencies, ratios, label=""):
+    """Frequency where |T| has fallen 3 dB below its value at the first point, on log-log lines."""
+    magnitudes = np.abs(np.asarray(ratios, dtype=complex))
+    level = magnitudes[0] / math.sqrt(2.0)
+    below = np.flatnonzero(magnitudes <= level)
+    if len(below) == 0:
+        raise ModelError(f"{label}: |T| never falls 3 dB below its value at {frequencies[0]:g} Hz")
+    index = int(below[0])
+    # A pole within the first decade of the sweep cannot be told from a loop that starts above it.
+    if frequencies[index] < 10 * frequencies[0]:
+        raise ModelError(f"{label}: |T| falls 3 dB below {10 * frequencies[0]:g} Hz, too near the sweep's start")
+    upper, lower = magnitudes[index - 1], magnitudes[index]
+    share = math.log(upper / level) / math.log(upper / lower) if upper > lower else 1.0
+    low, high = math.log(frequencies[index - 1]), math.log(frequencies[index])
+    return math.exp(low + share * (high - low))
+
+
 def halves(loads, margins):
     """Least margin at or below the geometric middle load and least at or above it; the middle counts in both."""
     if len(loads) != len(margins) or len(loads) < 2:
@@ -404,23 +478,25 @@ def _significant(value, digits=DIGITS):
     return float(f"{value:.{digits}g}")
 
 
-def loop_margins(report, corner_name, points, tables, frequencies=None):
-    """Margin and unity-gain frequency of every loop at every load, and the networks."""
+def loop_margins(report, corner_name, points, tables, frequencies=None, passives=None):
+    """Margin and unity-gain frequency of every loop at every load, the lowest pole of every loop and
+    load, and the networks."""
     frequencies = log_frequencies(*LOOP_BAND_HZ) if frequencies is None else frequencies
-    networks, results = [], {loop: [] for loop in LOOPS}
+    networks, results, poles = [], {loop: [] for loop in LOOPS}, {loop: [] for loop in LOOPS}
     for point in points:
-        net = network(report, point, tables)
+        net = network(report, point, tables, passives=passives)
         networks.append(net)
         for loop, ratios in return_ratios(net, frequencies).items():
             label = f"{corner_name}, {point['load_a'] * 1e3:.3g} mA, {loop} loop"
             results[loop].append(margin(frequencies, ratios, label))
-    return results, networks
+            poles[loop].append(lowest_pole(frequencies, ratios, label))
+    return results, networks, poles
 
 
-def predict_full(report, corner_name, points, tables):
+def predict_full(report, corner_name, points, tables, passives=None):
     loads = [point["load_a"] for point in points]
-    results, networks = loop_margins(report, corner_name, points, tables)
-    figures = {}
+    results, networks, poles = loop_margins(report, corner_name, points, tables, passives=passives)
+    figures = {"pole_lowest_hz": {loop: _significant(min(poles[loop])) for loop in LOOPS}}
     for loop, prefix in (("main", "pm"), ("ea", "pm_ea"), ("essf", "pm_essf")):
         light, heavy = halves(loads, [pm for pm, _ in results[loop]])
         figures[f"{prefix}_light_deg"] = _significant(light)
@@ -447,15 +523,16 @@ def predict(report, corner, tables):
     if len(points) < 2:
         raise ModelError(f"{corner.name}: fewer than two operating points")
     light, heavy = points[0], points[-1]
+    passives = corner_passives(report, corner.name)
     return {
-        "ugf_light_model_hz": round(ugf_dominant(report, light, tables), 1),
-        "ugf_heavy_model_hz": round(ugf_dominant(report, heavy, tables), 1),
+        "ugf_light_model_hz": round(ugf_dominant(report, light, tables, passives), 1),
+        "ugf_heavy_model_hz": round(ugf_dominant(report, heavy, tables, passives), 1),
         "gain_hf_light": round(gain_hf(report, light, tables), 4),
         "gain_hf_heavy": round(gain_hf(report, heavy, tables), 4),
         "gm_pass_light_s": pass_gm(report, light, tables),
         "gm_pass_heavy_s": pass_gm(report, heavy, tables),
-        **undershoot_figures(report, points, tables),
+        **undershoot_figures(report, points, tables, passives),
         "iq_light_ua": round((light["supply_a"] - light["load_a"]) * 1e6, 2),
         "vout_v": [round(p["nodes_v"]["VOUT"], 5) for p in points],
-        **predict_full(report, corner.name, points, tables),
+        **predict_full(report, corner.name, points, tables, passives),
     }

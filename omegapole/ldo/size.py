@@ -4,6 +4,7 @@ from pathlib import Path
 from omegapole import gmid
 from omegapole.ldo import buffer
 from omegapole.ldo.circuit import CircuitError
+from omegapole.report import write_json
 
 PORTS = {"ldo_essf": ["VIN", "VSS", "IN", "OUT", "PB", "NB", "VB", "X_DRV", "X"],
          "ldo_ssf": ["VIN", "VSS", "IN", "OUT", "PB", "NB"]}
@@ -99,10 +100,7 @@ def size_buffers(chip, chip_path, table_root="build/gmid", out_dir="sizing", blo
             # the cells are sized at the light-load bias; these margins are recorded and gate nothing
             "saturation_full_load": full_load_margins,
         }
-        path = Path(out_dir) / f"{cell}.json"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(json.dumps(report, indent=1) + "\n")
-        written.append(path)
+        written.append(write_json(Path(out_dir) / f"{cell}.json", report))
     return written
 
 
@@ -264,7 +262,7 @@ def block_saturation(points):
 
 
 def size_block(chip, chip_path, table_root="build/gmid", out_dir="sizing", work="build/size", log=print,
-               choices=None, write=True):
+               choices=None, write=True, wiring_table=None):
     from omegapole.emit import spice as emit_spice
     from omegapole.ldo import block as blocks
     choices = choices or blocks.Choices()
@@ -278,6 +276,20 @@ def size_block(chip, chip_path, table_root="build/gmid", out_dir="sizing", work=
     report["saturation"] = block_saturation(points)
     if not write:
         return report
+    from omegapole.ldo import passives
+    log(f"ldo: passive values at {len(chip.corners)} corners")
+    report["passives"] = passives.corner_values(report, chip, Path(work) / "passives")
+    table = Path(wiring_table) if wiring_table is not None else Path(out_dir) / "ldo_wiring.toml"
+    if table.is_file():
+        from omegapole import wiring
+        try:
+            nets = wiring.read_table(table)
+        except wiring.WiringError as error:
+            raise SizingError(str(error)) from None
+        report["wiring"] = {"source": table.as_posix(), "nets_ff": nets}
+        log(f"ldo: wiring capacitance of {len(nets)} nets from {table}")
+    else:
+        log(f"ldo: no wiring table {table}, so the loop model carries no wiring capacitance")
     report["operating_points"] = {corner: [{"load_a": point["load_a"],
                                             "supply_a": point["supply_a"],
                                             "unit_a": point["unit_a"],
@@ -290,9 +302,7 @@ def size_block(chip, chip_path, table_root="build/gmid", out_dir="sizing", work=
         report["predictions"][corner.name] = model.predict(report, corner, corner_tables(corner, table_root))
     report["gain_band"] = list(GAIN_BAND)
     check_gain_band(report["predictions"])
-    path = Path(out_dir) / "ldo.json"
-    path.write_text(json.dumps(report, indent=1) + "\n")
-    return path
+    return write_json(Path(out_dir) / "ldo.json", report)
 
 
 def check_gain_band(predictions):
