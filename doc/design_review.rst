@@ -1,7 +1,7 @@
 Design review
 =============
 
-The regulator plan has three sets of findings. The first set (R1 to R10 and the notes without a fault) is recorded in "Design review of the architecture" and is entered here in our own words. The second set (S1 to S4) came from reading the plan in "omegapole architecture" against its section "Specification". The third set (T1 to T6) is the plan's second review in "Design review of the architecture", section "Review after the first landing". The failing cases of the first two sets are estimates, not simulations of the regulator.
+The regulator plan has four sets of findings. The first set (R1 to R10 and the notes without a fault) is recorded in "Design review of the architecture" and is entered here in our own words. The second set (S1 to S4) came from reading the plan in "omegapole architecture" against its section "Specification". The third set (T1 to T6) is the plan's second review in "Design review of the architecture", section "Review after the first landing", and the fourth (U1 to U7) its section "Review after the layout landing". The failing cases of the first two sets are estimates, not simulations of the regulator.
 
 The regulator now exists as a schematic (netlist/ldo.spice, written by ``omegapole emit`` from sizing/ldo.json) with its dc, loop, psr, iq, noise, load_step, line_step and startup testbenches, and as a layout (build/gds/ldo.gds, drawn by layout/ldo.py). ``signoff run`` judges every row on the extracted netlist at the five corners and in 40 mismatch samples. Its figures are given once, in "Regulator design notes", section "Results after extraction", and the earlier figures on the schematic in section "Results on the schematic". The status column below names the test or row that covers each finding and says what is still open.
 
@@ -193,3 +193,61 @@ Review after the first landing
      - The EA has a 4.7 µA tail and a 6.5 µA follower, with C1 of 2 pF. CC went from 3 to 8 pF, because with 3 pF the EA wound VMIR up and down after a load release and kept a limit cycle going ("Undershoot study", attempt 1). The current table of "Regulator design notes" lists the EA's devices, so the transient study can weigh the lever against the 150 µA row.
      - iq testbench, and loop testbench rows pm_ea_light and pm_ea_heavy
      - met on the schematic
+
+Review after the layout landing
+-------------------------------
+
+The fourth set (U1 to U7) is the review in "Design review of the architecture", section "Review after the layout landing". U1, U2 and U5 change the circuit and its extraction, and they stay open here until the start-up and release repair and the R/C extraction land.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 30 18 16
+
+   * - id
+     - severity
+     - failing case
+     - fix in the design
+     - covering test or run
+     - status
+   * - U1
+     - high
+     - On the 5 to 0.1 mA edge MP is cut off for about 1.1 µs, VA2 winds up to VIN and NSF sags, so VOUT sits 330 mV low after the overshoot.
+     - A release path that stops at the light-load VSG, VA2 and the lag node held in their window, and a fixed current into NSF.
+     - load_step testbench at every corner
+     - open
+   * - U2
+     - medium
+     - A 1 ms start-up ramp at the fine step takes about 320 s a run, 4 core-hours over the corners and samples.
+     - The 10 µs ramp at the corners and in the samples, the 1 ms ramp at the five corners with the fine step only in the wake-up range.
+     - the time of each testbench printed by .ci/run
+     - open
+   * - U3
+     - medium
+     - ugf_light_model took CL as 100 pF at every corner, while the ss corners read cap_wcs (1.1 times the MIM density) and the ff corners cap_bcs (0.9 times), so the prediction at ss_cold lay 30.5 % above the testbench.
+     - ``omegapole size`` measures every rppd and cap_cmim of the block with the kit's models at each corner's res and cap sections and temperature (omegapole/ldo/passives.py), and the loop model takes those values.
+     - tests/test_passives.py: the values against the model cards at typ, wcs and bcs, and the dominant-pole crossover at ss_cold and ff_cold against the typical passives (1/1.1 and 1/0.9 within 1 %); rows ugf_light_model and ugf_heavy_model
+     - met, see "Regulator design notes", section "Results after extraction"
+   * - U4
+     - medium
+     - The model carried no wiring capacitance, and a table committed once would go stale as the layout changes.
+     - omegapole/wiring.py writes sizing/ldo_wiring.toml from Magic's extraction of ldo. ``omegapole size`` reads it when it exists and names it in sizing/ldo.json, and ``make test`` checks it against the fresh extraction (5 % or 2 fF, whichever is larger).
+     - tests/test_wiring.py: a net just inside and just past its tolerance at both sizes, a stale table, a missing net, a garbled table; the check in ``make test``
+     - met
+   * - U5
+     - medium
+     - Extraction without wire resistance, and the 5 mA load current on 24 squares of Metal4 before the pin.
+     - R/C extraction for every cell, and VOUT sensed at the pin by its own line.
+     - dc testbench at 5 mA and ss_hot on the R/C netlist
+     - open
+   * - U6
+     - high
+     - Two KLayout runs at once raced on the kit's preprocessed PCell modules in /tmp, and a fault's build failed with FileNotFoundError.
+     - Every KLayout run of the Makefile and of the tests gets its own TMPDIR under build/tmp or the test's folder, removed after the run.
+     - tests/test_klayout_tmpdir.py: four KLayout runs at once that load the kit's PCell library, ten rounds
+     - met
+   * - U7
+     - medium
+     - The loop testbench swept from 1 Hz, so a loop whose dominant pole lies below about 0.6 Hz was refused as "not a negative-feedback loop" and its gain read low.
+     - The loop model sweeps from 1 mHz and reports the lowest pole of each loop (where \|T\| has fallen 3 dB), and each loop's sweep in the loop testbench starts at the decade below a tenth of that pole over the corners. loop_post.py prints the low-frequency gain of each loop.
+     - tests/test_loop_post.py: a one-pole loop of 88 dB at 0.1 Hz is accepted with its margin and gain, and refused reversed; tests/test_emit.py and tests/test_model.py for the start of each sweep
+     - met

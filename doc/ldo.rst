@@ -61,7 +61,7 @@ Buffers as sized
 
 ``omegapole size`` sizes both buffers at tt from the gm/ID tables and checks every corner with a DC solution of the bench on the same tables. A sizing in which any device has less than 50 mV between VDS and VDSsat is refused. The bench holds the light-load bias of the budget (IBIAS of 5 µA into each reference diode, 40 µA in the E-SSF with its cascode-bias branches), VIN − IN = 1.5 V and VB = 1.65 V. Mirrors use 1 µm devices at gm/ID 10, the cascodes 1 µm at gm/ID 12, M4 0.4 µm at gm/ID 12 and M6 3 µm at gm/ID 4, which sets X near 1.1 V and leaves room for the Y cascode under M5.
 
-The output resistance below comes from the signoff run on the extracted cells of 2026-12-24 (signoff 1.6c, ``signoff run signoff/ldo.toml``). The predictions are those in sizing/ldo_essf.json and sizing/ldo_ssf.json.
+The output resistance below comes from the signoff run on the extracted cells of 2026-12-24 on commit 0271b62 (signoff 1.6c, ``signoff run signoff/ldo.toml``), the run of "Results after extraction". The predictions are those in sizing/ldo_essf.json and sizing/ldo_ssf.json.
 
 ======== ============ ============ ========== ========= ============ ============ ========== =========
 corner   E-SSF eq (2) E-SSF full   E-SSF .ac  error     SSF eq (1)   SSF full     SSF .ac    error
@@ -75,30 +75,30 @@ ff_hot   5.09 Ω       4.43 Ω       4.46 Ω     13.9 %    180.8 Ω      184.1 �
 
 Equation (2) reads high because it leaves out two terms that pull in opposite directions. The body effect of M5, whose source sits at Y (0.68 to 0.80 V), raises the gain of M5 from gm5·ro5 to (gm5 + gmb5)·ro5 and lowers the output resistance by 17 to 19 %. On its own it would put equation (2) at 2.12 Ω at tt, 12 % below the .ac figure. The cascoded sources are not ideal, which raises the output resistance by 10 to 15 % again. At tt the Y sink has 18 MΩ and the X source 2.2 GΩ, which Y sees divided by (gm5 + gmb5)·ro5 (74) as 30 MΩ. The resistance at Y is then 1.21 MΩ instead of ro4 (1.36 MΩ). We tested this on the full expression by making one term ideal at a time. At tt an ideal Y sink lowers it from 2.33 to 2.18 Ω, an ideal X source to 2.24 Ω and both to 2.08 Ω, while gds6 and the gds of the top source change it by less than 0.01 %. Equation (2) with gm5 + gmb5, and with ro4 replaced by the resistance at Y, lands within 3.0 % of the full expression at every corner. The full expression lies within 3.7 % of the .ac figures. The E-SSF lowers the output resistance by gm5·ro5, which the tables put at 60 at tt.
 
-**Full-load bias.** The essf and ssf testbenches make a second run in which both references are raised by the rise of the regulator's adaptive unit from 0.1 to 5 mA at tt (15.8 times, from sizing/ldo.json), with VB and the input held. Each run also prints the magnitude of the output impedance at the main loop's crossover, at the light-load bias for 0.1 mA and at the full-load bias for 5 mA. The crossovers are the output-pole-dominant figures of sizing/ldo.json at tt (3.60 and 26.0 MHz). benches/rout_err.py compares each figure with the table model under stretch rows of our own (rout_essf_heavy, rout_ssf_heavy, zout_essf_fc_light and zout_essf_fc_heavy, at most 30 %). The figures below come from the same signoff run as the table above.
+**Full-load bias.** The essf and ssf testbenches make a second run in which both references are raised by the rise of the regulator's adaptive unit from 0.1 to 5 mA at tt (15.8 times, from sizing/ldo.json), with VB and the input held. Each run also prints the magnitude of the output impedance at the main loop's crossover, at the light-load bias for 0.1 mA and at the full-load bias for 5 mA. The crossovers are the output-pole-dominant figures of sizing/ldo.json at tt (3.41 and 25.2 MHz). benches/rout_err.py compares each figure with the table model under stretch rows of our own (rout_essf_heavy, rout_ssf_heavy, zout_essf_fc_light and zout_essf_fc_heavy, at most 30 %). The figures below come from the same signoff run as the table above.
 
 ======== ============ ============ ========== ============ ============ ==========
 corner   E-SSF eq (2) E-SSF full   E-SSF .ac  SSF eq (1)   SSF full     SSF .ac
 ======== ============ ============ ========== ============ ============ ==========
-tt       0.42 Ω       539 Ω        607 Ω      397 Ω        347 Ω        401 Ω
-ss_cold  0.43 Ω       832 Ω        847 Ω      517 Ω        398 Ω        440 Ω
-ss_hot   0.67 Ω       1035 Ω       1028 Ω     2196 Ω       970 Ω        1028 Ω
-ff_cold  0.36 Ω       30.1 Ω       32.6 Ω     94.0 Ω       92.5 Ω       99.4 Ω
-ff_hot   0.47 Ω       448 Ω        539 Ω      426 Ω        386 Ω        458 Ω
+tt       0.42 Ω       564 Ω        631 Ω      399 Ω        347 Ω        402 Ω
+ss_cold  0.43 Ω       834 Ω        848 Ω      507 Ω        391 Ω        432 Ω
+ss_hot   0.67 Ω       1026 Ω       1019 Ω     2121 Ω       948 Ω        1006 Ω
+ff_cold  0.36 Ω       31.3 Ω       33.9 Ω     94.9 Ω       93.3 Ω       100.3 Ω
+ff_hot   0.47 Ω       479 Ω        572 Ω      434 Ω        392 Ω        465 Ω
 ======== ============ ============ ========== ============ ============ ==========
 
-ldo_essf does not survive the full-load bias. MYC lies 0.82 to 1.08 V below saturation at every corner (sizing/ldo_essf.json, saturation_full_load), so the E-SSF loses its loop gain and its output resistance rises from 2.4 Ω to 607 Ω at tt. Equation (2) assumes every device in saturation and reads 0.42 Ω, so rout_essf_heavy misses by 99 % at every corner. The full expression of the table model, which takes the devices where they are, stays within 17 % of the .ac figure. In the plain SSF, MT goes 7 to 207 mV into triode at four corners and keeps 42 mV at ff_cold. Equation (1) then reads 114 % high at ss_hot, where rout_ssf_heavy misses, and within 17.5 % at the other corners. These runs are the measured form of the reason for ldo_essf_adaptive, whose currents and cascode gates follow the unit.
+ldo_essf does not survive the full-load bias. MYC lies 0.82 to 1.08 V below saturation at every corner (sizing/ldo_essf.json, saturation_full_load), so the E-SSF loses its loop gain and its output resistance rises from 2.4 Ω to 631 Ω at tt. Equation (2) assumes every device in saturation and reads 0.42 Ω, so rout_essf_heavy misses by 99 % at every corner. The full expression of the table model, which takes the devices where they are, stays within 17 % of the .ac figure. In the plain SSF, MT goes 11 to 210 mV into triode at four corners and keeps 39 mV at ff_cold. Equation (1) then reads 111 % high at ss_hot, where rout_ssf_heavy misses, and within 17.4 % at the other corners. These runs are the measured form of the reason for ldo_essf_adaptive, whose currents and cascode gates follow the unit.
 
 ============================= ========= ========= ========= ========= =========
 ldo_essf, impedance           tt        ss_cold   ss_hot    ff_cold   ff_hot
 ============================= ========= ========= ========= ========= =========
-light bias, .ac               207 Ω     196 Ω     271 Ω     180 Ω     251 Ω
-light bias, model             220 Ω     211 Ω     290 Ω     190 Ω     264 Ω
-full-load bias, .ac           757 Ω     872 Ω     1024 Ω    352 Ω     817 Ω
-full-load bias, model         697 Ω     857 Ω     1028 Ω    310 Ω     733 Ω
+light bias, .ac               200 Ω     189 Ω     261 Ω     173 Ω     241 Ω
+light bias, model             208 Ω     199 Ω     274 Ω     180 Ω     250 Ω
+full-load bias, .ac           764 Ω     869 Ω     1015 Ω    348 Ω     821 Ω
+full-load bias, model         704 Ω     855 Ω     1020 Ω    306 Ω     737 Ω
 ============================= ========= ========= ========= ========= =========
 
-The table model follows the .ac magnitude within 7.3 % at the light-load crossover and 12 % at the full-load one. At the crossover the E-SSF is far from its 2.4 Ω, because its own loop has crossed near 40 kHz. For the regulator's own buffer the nodal model of sizing/ldo.json gives 530 Ω at 3.1 MHz and 224 Ω at 31 MHz at tt (zout_essf_at_ugf_ohm). No testbench measures that buffer's impedance inside the block yet.
+The table model follows the .ac magnitude within 5.4 % at the light-load crossover and 12.2 % at the full-load one. At the crossover the E-SSF is far from its 2.4 Ω, because its own loop has crossed near 40 kHz. For the regulator's own buffer the nodal model of sizing/ldo.json gives 438 Ω at 2.66 MHz and 188 Ω at 24.0 MHz at tt (zout_essf_at_ugf_ohm), with the wiring of the extracted block. No testbench measures that buffer's impedance inside the block yet.
 
 Device figures from the tables
 ------------------------------
@@ -151,6 +151,8 @@ outer (EA)  VOUT, divider, EA, VMIR, M1R, VSET, FVF, VOUT    EA_DRV / VMIR
 =========== ================================================ ==============
 
 The main-loop break lies ahead of both MP and MPS, so the sense path is part of the loop seen by the probe. Above the output pole the main loop gain is A(f)·gmP/(2π f CL). The internal poles (VA1, VA2, VBUF, Y, the X and VG pair and the sense mirror) add their phase at the crossover, so the sizing works on the summed phase from the nodal model and never on a pole-spacing rule.
+
+The loop testbench sweeps each loop from the decade at or below a tenth of its lowest pole, so that the phase at the first point is close to zero and the low-frequency gain is read on the flat part. The loop model sweeps from 1 mHz, takes the lowest pole of each loop as the frequency where \|T\| has fallen 3 dB below its value at 1 mHz, and writes the least over the load sweep into sizing/ldo.json (pole_lowest_hz). ``omegapole emit`` takes the least over the corners. As sized, every loop's lowest pole lies between 1.8 and 11 kHz, so all three sweeps start at 100 Hz, and loop_post.py prints the gain at that point for each loop and load (gain_lf_db). In tests/test_loop_post.py a one-pole loop of 88 dB with its pole at 0.1 Hz is accepted from 0.01 Hz with its 90° and 88 dB, and refused from 1 Hz, where its phase is already −84.3°. A pole-zero pair below the 3 dB point is not seen by this rule.
 
 The regulator as sized
 ----------------------
@@ -217,7 +219,7 @@ Rules from the second review
 
 These rules come from the second reading of the plan in "Design review", section "Second review". The VMIR feed, the phase margin over load and the probe-break pairs are built in this release. The start-up limit is not built yet.
 
-**VMIR feed.** The adaptive part of M1R's current must not be drawn from the EA. On a 0.1 to 5 mA step it rises from about 3 to 24 µA and would discharge C1 (about 15 pF) at about 1.4 V/µs, pulling VMIR and VOUT down by up to about 70 mV before the outer loop responds. The adaptive part is fed into VMIR from VIN by a PMOS mirror matched to the sense path (MPF), and the EA supplies only the constant part. The feed is a further branch of the sense path and lies on the VG side of the main-loop break. The model's undershoot estimate adds the fall of VMIR over the 100 ns edge, the change of M1R's current less MPF's between the load ends into C1 (vmir_drop_mv in sizing/ldo.json). It is a rise of 168 to 191 mV over the corners, because MPF outgrows M1R by about 4 µA at 5 mA and the EA has to sink the difference.
+**VMIR feed.** The adaptive part of M1R's current must not be drawn from the EA. On a 0.1 to 5 mA step it rises from about 3 to 24 µA and would discharge C1 (about 15 pF) at about 1.4 V/µs, pulling VMIR and VOUT down by up to about 70 mV before the outer loop responds. The adaptive part is fed into VMIR from VIN by a PMOS mirror matched to the sense path (MPF), and the EA supplies only the constant part. The feed is a further branch of the sense path and lies on the VG side of the main-loop break. The model's undershoot estimate adds the fall of VMIR over the 100 ns edge, the change of M1R's current less MPF's between the load ends into C1 (vmir_drop_mv in sizing/ldo.json). It is a rise of 160 to 207 mV over the corners (with C1 at the corner's MIM density), because MPF outgrows M1R by about 4 µA at 5 mA and the EA has to sink the difference.
 
 **Phase margin over load.** With an adaptive ratio linear in load, the pole-to-crossover ratio is lowest between the load ends. At 0.5 mA the internal poles have risen 2.1 times and the crossover 3 times, so six poles placed at 7 times the crossover fall to about 5 times. By that estimate the margin drops to about 28 degrees while both end-point rows still pass. The loop testbench therefore probes each loop at the log-spaced loads of the model's sweep from 0.1 to 5 mA. The lowest margin among the loads up to the geometric middle of the range (about 0.71 mA, 0.1 mA included) is printed as pm_*_light, and the lowest among the loads from the middle up to 5 mA as pm_*_heavy. The sizing judges the same two figures.
 
@@ -293,32 +295,54 @@ startup      not run          16 s            11.6 s
 
 Both sets of runs were made on the layout before the dummies were added, and the schematic times are those of "Results on the schematic". line_step and startup were not run on every finger.
 
-**Wiring capacitance.** The total wiring capacitance of the critical nets, summed from the Cw capacitors of Magic's extraction of ldo by ``python -m omegapole.netcap --ignore-case build/extracted/ldo.spice NET ...`` (Magic writes the internal nets in lower case). The VSS share includes the substrate.
+**Wiring capacitance.** omegapole/wiring.py sums the Cw capacitors of Magic's extraction of ldo for each net that the loop model reads and writes the totals into sizing/ldo_wiring.toml, which says that it is generated and by which command. Magic writes the internal nets in lower case and the E-SSF's Y as xessf_y. ``omegapole size`` reads the table when it exists and names it in sizing/ldo.json (wiring), and the loop model adds each net's total to VSS. ``make test`` measures the fresh extraction and fails when a net lies more than 5 % or 2 fF (whichever is larger) from the table, or when a net that the model reads has no entry, so the table is written again, and the block sized again, whenever the layout moves a net. The largest parts of the critical nets below come from ``python -m omegapole.netcap --ignore-case build/extracted/ldo.spice NET ...``. The VSS share includes the substrate.
 
-======= ======== =========================================
-net     total    largest parts
-======= ======== =========================================
-VOUT    379.6 fF VSS 194.4, VIN 59.6, VG 41.6 fF
-VG      158.4 fF VIN 54.7, VOUT 41.6, VSS 21.1 fF
-VG_DRV  65.3 fF  VIN 13.3, XESSF.Y 9.3, VG 8.6 fF
-X       67.1 fF  VSS 26.1, VMIR 12.3, X_DRV 10.5 fF
-X_DRV   56.1 fF  XESSF.Y 12.5, X 10.5, VG 9.7 fF
-VMIR    124.8 fF VA2 36.6, VSS 24.9, VSET 15.1 fF
-EA_DRV  35.5 fF  X 8.0, VMIR 8.0, VSS 6.0 fF
-EAO     79.7 fF  VSS 43.2, VBD 14.8, VBUF 6.2 fF
-VA2     135.7 fF VMIR 36.6, VSS 27.4, NBF 22.7 fF
-VR      189.1 fF VSS 100.5, VBUF 21.2, VA2 17.8 fF
-FB      56.9 fF  VBF 17.1, VR 14.9, VSS 10.4 fF
-======= ======== =========================================
+======= =========================================
+net     largest parts
+======= =========================================
+VOUT    VSS 194.4, VIN 59.6, VG 41.6 fF
+VG      VIN 54.7, VOUT 41.6, VSS 21.1 fF
+VG_DRV  VIN 13.3, XESSF.Y 9.3, VG 8.6 fF
+X       VSS 26.1, VMIR 12.3, X_DRV 10.5 fF
+X_DRV   XESSF.Y 12.5, X 10.5, VG 9.7 fF
+VMIR    VA2 36.6, VSS 24.9, VSET 15.1 fF
+EA_DRV  X 8.0, VMIR 8.0, VSS 6.0 fF
+EAO     VSS 43.2, VBD 14.8, VBUF 6.2 fF
+VA2     VMIR 36.6, VSS 27.4, NBF 22.7 fF
+VR      VSS 100.5, VBUF 21.2, VA2 17.8 fF
+VLS     VSS 23.2, SNS2 10.8, NBIAS 9.4 fF
+FB      VBF 17.1, VR 14.9, VSS 10.4 fF
+======= =========================================
 
 X was compared with a hand calculation on the layout before the dummies were added, where Magic gave 66.84 fF. Its Metal4 track (484.3 × 0.5 µm), the two Metal3 risers, the Metal5 pin and the part of the MIM's top plate outside the MIM, with the area, perimeter and sidewall values of the kit's Magic technology file, give 55.7 fF with the fringe of every edge that faces a track within 8 µm left out and 78.2 fF with all of it kept. The coupling to the neighbouring tracks came out within 2 to 8 % of Magic's (X_DRV 9.54 against 10.47 fF, EA_DRV 7.60 against 7.71 fF, VMIR 11.38 against 12.36 fF).
 
 **Our own checks.** checks/ runs in ``make test`` on every cell that make builds: guard_ring.py on ldo_pass and ldo (a closed ntap loop with a closed Metal1 loop and contacts on every side around the PMOS of the NWell with the most gate fingers), latchup.py (LU.b, every N+ point outside an NWell within 20 µm of a contacted substrate tie, measured by growing the ties) and wide_metal.py (M1.e, M1.f, Mn.e, Mn.f and TM2.bR). On ldo as built, the ring around MP is 1.000 µm wide at 1.300 µm from the PMOS Activ with 1116 contacts, around 127 fingers (MP's 125 and the single fingers MPS and MPS2) in 7 Activ polygons. The worst LU.b point of ldo lies 17.945 µm from a tie, at (48.300, 46.943) in ldo_core, and the worst of every built cell is in ldo_essf at 18.171 µm. The worst wide-metal margin is +0.060 µm (M2.e in ldo). The wide-metal check agreed with the kit's DRC deck at all 28 planted cases. The latch-up check is stricter than the deck, which flags only N+ that lies wholly beyond the reach, and agreed with it where both define LU.b alike. The guard-ring check was compared with a hand measurement of the drawn rings.
 
+The loop model after extraction
+-------------------------------
+
+Two results of the flow now return into sizing. ``omegapole size`` measures every rppd and cap_cmim of the block with the kit's own models at each corner's res and cap sections and temperature, one ngspice AC run a corner (omegapole/ldo/passives.py), and writes the values into sizing/ldo.json (passives). The loop model takes them in place of the drawn values. CL comes out at 100.0 pF at tt, 110.0 pF at the ss corners (cap_wcs) and 90.0 pF at the ff corners (cap_bcs), and every value stands in sizing/ldo.json. tests/test_passives.py compares the measured values with the model cards at typ, wcs and bcs within 0.1 %. The wiring table of section "Layout" is the second path.
+
+The output-pole-dominant crossovers of the model moved as below. The testbench figures are those of "Results after extraction", and the earlier model took every passive as drawn and no wiring. The corner passives move the crossovers by 1/1.1 at ss and 1/0.9 at ff, and the 380 fF of VOUT's wiring lowers them by 0.35 % at every corner.
+
+======= ============= =============== ============== ============= =============== ==============
+corner  0.1 mA bench  model, earlier  model, now     5 mA bench    model, earlier  model, now
+======= ============= =============== ============== ============= =============== ==============
+tt      2.914 MHz     3.426 (17.6 %)  3.414 (17.1 %) 27.54 MHz     25.29 (8.2 %)   25.21 (8.5 %)
+ss_cold 2.931 MHz     3.825 (30.5 %)  3.466 (18.3 %) 23.32 MHz     25.34 (8.6 %)   22.97 (1.5 %)
+ss_hot  2.554 MHz     3.293 (28.9 %)  2.983 (16.8 %) 19.40 MHz     21.93 (13.1 %)  19.88 (2.5 %)
+ff_cold 3.109 MHz     3.314 (6.6 %)   3.668 (18.0 %) 34.10 MHz     27.21 (20.2 %)  30.13 (11.6 %)
+ff_hot  2.803 MHz     2.926 (4.4 %)   3.237 (15.5 %) 28.48 MHz     23.67 (16.9 %)  26.19 (8.0 %)
+======= ============= =============== ============== ============= =============== ==============
+
+The errors of ugf_light_model now lie between 15.5 and 18.3 % at every corner. The model still reads 15 to 18 % high at 0.1 mA, where A(f) of the dominant-pole form leaves out the internal poles that the nodal model carries.
+
+The nodal model moves further. At tt its pm_light falls from 74.7° to 68.0° with the wiring (the corner passives alone move it by 0.1°), and at ff_cold from 70.9° to 63.2°, while the extracted testbench reads 73.7° and 70.0°. A second simulation shows where the difference lies. The loop testbench at tt gives 76.9° on the schematic and 69.8° on the schematic with the table's capacitances from each net to VSS, and 69.9° with every Cw capacitor of the extraction between the block's own nets, so the model's treatment of the wiring agrees with the simulator. The extraction without its Cw lines gives 80.8°, and the schematic with pre_layout=0 on every transistor 80.7°. The kit's transistors carry a pre-layout estimate of their wiring by default (pre_layout=1 lengthens the gate overlap and adds a fringe term), which Magic's netlist turns off. The gm/ID tables are swept at that default, so the model counts the estimate and the extracted wiring together. The nodal margins are not gated, and they now err on the low side by 5 to 7°. Tables swept at pre_layout=0, read whenever a wiring table is, are the next path back from the layout.
+
 Results after extraction
 ------------------------
 
-The figures below come from ``signoff run signoff/ldo.toml`` (signoff 1.6c) of 2026-12-24 on the tree of commit 62a062b, at the five corners and in 40 mismatch samples at tt. Every row of ldo is judged on the extracted netlist with its fingers merged (section "Layout"). The run gave SIGNOFF OPEN, with drc, lvs, pex, lock and the four faults passed, and the spec check took 440 s and the faults 528 s on 8 cores. As in "Results on the schematic", a row with samples is run in the samples only and its ROW_corners row gives the five corners. Margin is the distance to the nearer limit, over samples and corners.
+The figures below come from ``signoff run signoff/ldo.toml`` (signoff 1.6c) of 2026-12-24 on the tree of commit 0271b62, at the five corners and in 40 mismatch samples at tt. Every row of ldo is judged on the extracted netlist with its fingers merged (section "Layout"). drc, lvs, pex, lock and the four faults passed, and the spec check took 361 s and the faults 327 s on 8 cores. The run failed only on the pending row of ugf_light_model, under which nothing failed any more, and that row has been dropped since. The figures of every other row equal those of the run on commit 62a062b, because the circuit did not change. As in "Results on the schematic", a row with samples is run in the samples only and its ROW_corners row gives the five corners. Margin is the distance to the nearer limit, over samples and corners.
 
 ======================== =============== ========================= ========================= ========= ======
 row                      limit           worst in 40 samples (tt)  worst at the five corners margin    status
@@ -333,8 +357,8 @@ pm_essf_light            ≥ 45°           75.4° (sample 27)         77.3° (f
 pm_essf_heavy            ≥ 45°           79.3° (sample 27)         79.2° (ff_cold)           34.2°     met
 psr_10k                  ≤ −35 dB        −59.4 dB (sample 6)       −58.0 dB (ss_hot)         23.0 dB   met
 iq                       ≤ 150 µA        143.3 µA (sample 35)      137.1 µA (ff_cold)        6.7 µA    met
-ugf_light_model          ≤ 30 %                                    30.5 % (ss_cold)          −0.5 %    missed
-ugf_heavy_model          ≤ 30 %                                    20.2 % (ff_cold)          9.8 %     met
+ugf_light_model          ≤ 30 %                                    18.3 % (ss_cold)          11.7 %    met
+ugf_heavy_model          ≤ 30 %                                    11.6 % (ff_cold)          18.4 %    met
 startup                  1.164..1.236 V  1.2190 V (sample 1)       1.2071 V (ss_cold)        17.0 mV   met
 startup_peak             ≤ 1.32 V        1.830 V (sample 19)       1.964 V (ss_cold)         −644 mV   missed
 undershoot               ≤ 60 mV         339.5 mV (sample 16)      360.2 mV (ff_hot)         −300 mV   missed
@@ -350,7 +374,7 @@ response_time            none                                      9.88 ns (ff_h
 figure_of_merit          none                                      265 ps (ff_hot)                     stretch
 ======================== =============== ========================= ========================= ========= ======
 
-The start-up testbench now gives a value in all 40 samples, and the row startup is met. The lowest VOUT in the samples is 1.1819 V (sample 23), 17.9 mV above the lower limit. ugf_light_model misses by 0.5 % at ss_cold, because the loop model carries none of the wiring capacitance of the table in section "Layout". The rows undershoot, startup_peak and ugf_light_model stay on signoff/pending with these figures. The worst sample of pm_light fell from 69.2° on the schematic to 63.9°. The samples draw their mismatch for each device of the netlist, so a sample of the extracted netlist is not the sample of the same number on the schematic.
+The start-up testbench now gives a value in all 40 samples, and the row startup is met. The lowest VOUT in the samples is 1.1819 V (sample 23), 17.9 mV above the lower limit. ugf_light_model is met since the model takes the corner's passives (section "The loop model after extraction"). The rows undershoot and startup_peak stay on signoff/pending with these figures. The worst sample of pm_light fell from 69.2° on the schematic to 63.9°. The samples draw their mismatch for each device of the netlist, so a sample of the extracted netlist is not the sample of the same number on the schematic.
 
 Results on the schematic
 ------------------------
