@@ -271,6 +271,17 @@ def test_the_lower_of_two_poles_is_found_in_either_order():
         assert model.lowest_pole(frequencies, ratios) == pytest.approx(50.0, rel=0.01)
 
 
+@pytest.mark.parametrize("pole_hz, placed", [(0.012, True), (0.008, False)])
+def test_a_pole_just_above_and_just_below_the_first_decade(pole_hz, placed):
+    frequencies = model.log_frequencies(*model.LOOP_BAND_HZ)
+    ratios = 1e4 / (1 + 1j * frequencies / pole_hz)
+    if placed:
+        assert model.lowest_pole(frequencies, ratios) == pytest.approx(pole_hz, rel=0.01)
+    else:
+        with pytest.raises(model.ModelError, match="too near the sweep's start"):
+            model.lowest_pole(frequencies, ratios)
+
+
 def test_a_pole_too_near_the_start_or_none_fails():
     frequencies = model.log_frequencies(*model.LOOP_BAND_HZ)
     with pytest.raises(model.ModelError, match="too near the sweep's start"):

@@ -5,6 +5,7 @@ from pathlib import Path
 from omegapole import spice
 from omegapole.emit.spice import device_line
 from omegapole.kit import Kit
+from omegapole.ldo.model import flatten
 
 PROBE_HZ = 1e6
 KINDS = {"rppd": "ohm", "cap_cmim": "pf"}
@@ -17,7 +18,6 @@ class PassiveError(Exception):
 
 def leaves(report):
     """Every rppd and cap_cmim of the block under its flat name (XCAP.CL0)."""
-    from omegapole.ldo.model import flatten
     return [device for device in flatten(report) if device.get("model") in KINDS]
 
 
