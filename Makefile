@@ -82,9 +82,8 @@ build/merged/ldo.spice: build/gds/ldo.gds netlist/ldo.spice omegapole/merge.py $
 doc/ldo.png: build/gds/ldo.gds layout/render.py
 	$(KLAYOUT) -r layout/render.py -rd gds=$< -rd cell=ldo -rd png=$@
 
-# The loop model reads the committed wiring table, so a table that no longer matches the layout fails here.
+# pytest checks the committed wiring table against this extraction
 test: $(SETUP) tables layout extracted
-	$(PYTHON) -m omegapole.wiring check build/extracted/ldo.spice sizing/ldo_wiring.toml
 	$(PYTHON) -m pytest -q
 
 # loop model against the ngspice loop bench at every corner, timed

@@ -5,11 +5,15 @@ from omegapole import wiring
 from omegapole.ldo.model import WIRING_NETS
 
 
+PORTS = ("VIN", "VSS", "VOUT", "VG_DRV", "VG", "X_DRV", "X", "EA_DRV", "VMIR")
+
+
 def _extraction(values_ff):
-    """A flat netlist with one Cw line from each net to VSS."""
-    lines = [".subckt ldo VIN VSS VOUT VG_DRV VG X_DRV X EA_DRV VMIR"]
+    """A flat netlist with one Cw line from each net to VSS, inner nets in lower case as Magic writes them."""
+    lines = [f".subckt ldo {' '.join(PORTS)}"]
     for number, (net, femto) in enumerate(values_ff.items()):
-        lines.append(f"Cw{number} {wiring.extracted_name(net).lower() if net not in lines[0] else net} VSS {femto}f")
+        name = net if net in PORTS else wiring.extracted_name(net).lower()
+        lines.append(f"Cw{number} {name} VSS {femto}f")
     return "\n".join(lines + [".ends", ""])
 
 
@@ -102,10 +106,10 @@ def test_missing_files_fail(tmp_path, capsys):
         wiring.read_table(tmp_path / "none.toml")
 
 
-def test_the_committed_table_matches_the_fresh_extraction():
-    # make builds build/extracted/ldo.spice before the tests
+def test_the_committed_table_matches_the_fresh_extraction(capsys):
+    # make test builds build/extracted/ldo.spice before pytest
     netlist = ROOT / "build" / "extracted" / "ldo.spice"
     if not netlist.is_file():
         pytest.fail(f"{netlist} missing: run make first")
-    faults = wiring.compare(wiring.read_table(ROOT / "sizing" / "ldo_wiring.toml"), wiring.measure(netlist.read_text()))
-    assert faults == []
+    code = wiring.main(["check", str(netlist), str(ROOT / "sizing" / "ldo_wiring.toml")])
+    assert code == 0, capsys.readouterr().err

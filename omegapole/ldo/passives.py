@@ -72,10 +72,6 @@ def read_values(log, count, where=""):
     return [found[f"p{index}"] for index in range(count)]
 
 
-def _read(result):
-    return result.log
-
-
 def corner_values(report, chip, folder, jobs=None):
     """The kit's value of every passive of the block at each corner: ohm for rppd, pF for cap_cmim."""
     devices = leaves(report)
@@ -83,7 +79,7 @@ def corner_values(report, chip, folder, jobs=None):
         raise PassiveError("the block has no rppd or cap_cmim")
     kit = Kit(chip.kit)
     jobs_list = [spice.Job(deck(devices, kit, corner), Path(folder) / corner.name, kit) for corner in chip.corners]
-    logs = [result.data for result in spice.run_many(jobs_list, workers=jobs, reader=_read)]
+    logs = [result.log for result in spice.run_many(jobs_list, workers=jobs)]
     table = {}
     for corner, log in zip(chip.corners, logs):
         values = read_values(log, len(devices), f"passives at {corner.name}")
