@@ -48,7 +48,8 @@ tables: $(SETUP)
 size: tables
 	$(PYTHON) -m omegapole.cli size --chip $(CHIP)
 
-netlist: $(SETUP)
+# the benches carry the model's crossovers, so emit follows the sizing
+netlist: $(SETUP) size
 	$(PYTHON) -m omegapole.cli emit
 
 layout: $(GDS)

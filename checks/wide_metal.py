@@ -23,10 +23,14 @@ WINDOW = 1.0   # how far past the limit a space still counts for the worst margi
 
 def spaces(drawn, metal, wide, distance, run_length):
     """Edge pairs closer than the distance between any metal and a wide line, one per place."""
-    pairs = metal.separation_check(wide, drawn.to_dbu(distance), False, db.Metrics.Euclidian, None,
-                                   drawn.to_dbu(run_length) + 1, None)
+    limit, projection = drawn.to_dbu(distance), drawn.to_dbu(run_length) + 1
+
+    # The separation of metal against its own wide part skips a pair of lines that are both wide,
+    # so the space between wide lines is checked apart.
+    pairs = list(metal.separation_check(wide, limit, False, db.Metrics.Euclidian, None, projection, None).each())
+    pairs += list(wide.space_check(limit, False, db.Metrics.Euclidian, None, projection, None).each())
     seen = {}
-    for pair in pairs.each():
+    for pair in pairs:
         key = frozenset(tuple(sorted([(edge.p1.x, edge.p1.y), (edge.p2.x, edge.p2.y)]))
                         for edge in (pair.first, pair.second))
         seen.setdefault(key, pair)

@@ -16,10 +16,21 @@ ESSF = "ldo_essf_adaptive"
 
 # Full-load currents from an ngspice .op of the schematic at tt with 5 mA of load: 1.56 mA flows in
 # VSS, the E-SSF's MT drives 448 uA into VG_DRV and its MYS sinks 350 uA from Y. Every other core
-# net carries under 300 uA, which the row engine's 0.3 um tracks hold.
-CORE_WIDTHS = {"VIN": 2.0, "VSS": 2.0, "VG_DRV": 0.5, "XESSF.Y": 0.4}
-TRACK_WIDTHS = {"VIN": 7.0, "VOUT": 5.2, "VSS": 2.0, "VG_DRV": 0.5}
-TRACK_AMPS = {"VIN": 6.6e-3, "VOUT": 5.0e-3, "VSS": 1.6e-3}
+# net carries under 300 uA, which the row engine's 0.3 um tracks hold. VOUT is widened for the sense
+# track that it joins.
+CORE_WIDTHS = {"VIN": 2.0, "VSS": 2.0, "VG_DRV": 0.5, "XESSF.Y": 0.4, "VOUT": 1.0}
+
+# The supply enters at the VIN pin of ldo_pass and leaves at its VOUT pin, both on MP's buses, so
+# the VIN track feeds the core alone. The VOUT bus carries the 5 mA edge of a load step into CL.
+TRACK_WIDTHS = {"VIN": 2.0, "VOUT": 5.2, "VSS": 2.0, "VG_DRV": 0.5}
+TRACK_AMPS = {"VIN": 1.6e-3, "VOUT": 5.0e-3, "VSS": 1.6e-3}
+LABELS = {"VIN": "ldo_pass", "VOUT": "ldo_pass"}
+
+# The divider and the core (M1's source and bulk, MB's source) sense VOUT on a track of their own,
+# which joins the net only at the VOUT pin of ldo_pass. The divider sits right of the pass device and
+# the core left of it, so the core's current shares only the short stub at the pin with the divider.
+SENSE = {"VOUT": placer.Sense("ldo_pass", ("ldo_core", "ldo_r1"), 2.0)}
+DIVIDER = ("R1", "R2")
 
 # ROWS OF THE CORE, BOTTOM TO TOP
 # Mirrors sit beside their diode, the EA input pair is cut into halves placed ABBA, and each replica
@@ -96,24 +107,24 @@ def draw(layout, sizing):
     outside |= set(pass_nets.values()) | set(cap_nets.values())
 
     resistors = [entry for entry in devices if entry.get("model") == "rppd"]
+    resistors.sort(key=lambda entry: entry["name"] not in DIVIDER)
     res_blocks = []
     for entry in resistors:
         res_blocks.append((passive.rppd_block(layout, "%s_%s" % (NAME, entry["name"].lower()), entry), None))
         outside |= set(entry["pins"].values())
 
-    # MIMs: the two halves of CA2 share a block; the largest go above the channel, the rest below it
+    # MIMs: the large ones share the grid of ldo_cap, the rest line its bottom edge
+    guests = set(unit.name for unit in cap_block.grid.units if unit.owner != ldo_cap.NAME)
     caps = {}
     for entry in devices:
         if entry.get("model") == "cap_cmim":
-            key = (entry["pins"]["plus"], entry["pins"]["minus"])
-            caps.setdefault(key, []).append(entry)
             outside |= set(entry["pins"].values())
-    cap_blocks_up, cap_blocks_low = [], []
-    for key, group in caps.items():
+            if entry["name"] not in guests:
+                caps.setdefault((entry["pins"]["plus"], entry["pins"]["minus"]), []).append(entry)
+    bottom = []
+    for group in caps.values():
         name = "%s_%s" % (NAME, "_".join(entry["name"].lower() for entry in group))
-        large = sum(entry["w_um"] * entry["l_um"] for entry in group) > 5000.0
-        block = passive.mim_block(layout, name, group, side="bottom" if large else "top")
-        (cap_blocks_up if large else cap_blocks_low).append((block, None))
+        bottom.append(passive.mim_block(layout, name, group, amps=passive.SMALL_AMPS))
 
     # CORE
     transistors = flattened(cells, top)
@@ -133,9 +144,15 @@ def draw(layout, sizing):
     for row in rows:
         print("  row %-4s %7.2f um: %s" % (row.kind, row.width, " ".join(item.name for item in row.items)))
 
-    lower = [(core_block, None), (pass_block, pass_nets)] + res_blocks + cap_blocks_low
-    upper = [(cap_block, cap_nets)] + cap_blocks_up
-    block = placer.assemble(layout, NAME, lower, upper, ports, TRACK_WIDTHS, TRACK_AMPS)
+    # LINES
+    # The lane of CL's PLUS comes down right above the VOUT pin of ldo_pass, so the bus is one stub.
+    lower = [(core_block, None), (pass_block, pass_nets)] + res_blocks
+    spots, _ = placer.place_line(lower)
+    out = [pin for pin in pass_block.pins if pass_nets.get(pin.net) == "VOUT"]
+    array = passive.mim_array(layout, "%s_mim" % NAME, cap_block, cap_nets, ldo_cap.AMPS, bottom,
+                              {cap_nets["PLUS"]: spots[1] + out[0].x})
+    block = placer.assemble(layout, NAME, lower, [(array, None)], ports, TRACK_WIDTHS, TRACK_AMPS, LABELS, SENSE)
+    block.array = array
     return block
 
 
@@ -146,3 +163,13 @@ if __name__ == "__main__":
                                                             item.block.width, item.block.height))
     low, high = block.channel
     print("  channel %.2f to %.2f um, %d tracks" % (low, high, len(block.tracks)))
+    grid = block.array.grid
+    for index in reversed(range(grid.rows)):
+        units = [grid.places.get((index, column)) for column in range(grid.columns)]
+        print("  grid row %d: %s" % (index, " ".join("%-5s" % (unit.name if unit else "-") for unit in units)))
+    print("  bottom row: %s" % ", ".join("%s at %.2f" % (item.name, x) for item, x in block.array.row))
+    for lane in block.array.lanes:
+        print("  lane %-4s on %-9s %.2f um wide at x %.2f" % (lane.net, lane.layer, lane.width, lane.centre))
+    sense = block.tracks["VOUT" + placer.SENSE_SUFFIX]
+    print("  VOUT sense track %.2f um wide, x %.2f to %.2f at y %.2f" % (sense.width, sense.x0, sense.x1, sense.y))
+    print("  area %.0f um2" % (block.width * block.height))

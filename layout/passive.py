@@ -1,3 +1,4 @@
+import itertools
 import math
 
 import pya
@@ -15,7 +16,7 @@ CMIM_MAX_PF = 8.0
 TOPVIA = 0.42
 TOPVIA_PITCH = 0.84
 TOPVIA_EDGE = 0.42         # widest of the two enclosures, as via_stack draws them
-TOPMETAL_MIN = 1.64
+TOPMETAL_MIN = 1.64        # TM1.a, also the space TM1.b
 RES_BLOCK = 0.20           # SalBlock and EXTBlock beside the body
 RES_SPACE = 0.30           # body to body, so pSD, SalBlock and EXTBlock of neighbours merge
 TAP_HEIGHT = 1.0
@@ -26,6 +27,13 @@ PIN_HEIGHT = 2.0
 PIN_SPACE = 1.0
 STRAP_GAP = 1.0            # MINUS plates to the PLUS landing on Metal5
 WIRE = 0.46
+MIM_SPLIT = 2.00           # MIM to MIM of other plates: Metal5 0.8 um apart (M5.f), TopMetal1 1.8 um
+TOPMETAL_EDGE = 0.10       # TopMetal1 beyond a MIM that faces other plates, over the PCell's own
+LANE_CLEAR = 1.00          # lane to the outline of a block beside it
+LANE_SPACE = 1.64          # lane to lane, TM1.b
+GRID_LIFT = 1.00           # bottom row of the grid above the small blocks, for TM1.b between plates
+GUEST_SHARE = 0.90         # a unit of the top cell this near the grid unit's side takes a grid place
+SMALL_AMPS = 1e-3          # rating of the inner loops' capacitors, which carry far less
 
 
 # SIZING FILE
@@ -76,6 +84,23 @@ def flipped_pins(pins, height):
 
 
 # MIM CAPACITORS
+def mim_unit(device, where):
+    """Name, nets, width and length of one cmim that the kit can draw."""
+    unit = checked(device, "cap_cmim", ("plus", "minus"))
+    w, l = unit[2], unit[3]
+    if min(w, l) < MIM_MIN_SIDE or w * l > MIM_MAX_AREA or w * l * CMIM_PF_PER_UM2 > CMIM_MAX_PF + 1e-9:
+        raise LayoutError("%s: %s of %.3f x %.3f um is outside one cmim (%.2f pF at most)"
+                          % (where, unit[0], w, l, CMIM_MAX_PF))
+    return unit
+
+
+def cmim(layout, w, l):
+    device = layout.create_cell("cmim", "SG13_dev", {"w": "%gu" % w, "l": "%gu" % l})
+    if device is None:
+        raise LayoutError("PCell cmim of library SG13_dev not found (is KLAYOUT_PATH set?)")
+    return device
+
+
 def grid_shape(count, width, length, below):
     """Columns and rows for count units, so that the block with below um of straps is nearest to square."""
     best = None
@@ -111,11 +136,7 @@ def mim_block(layout, name, devices, side="bottom", amps=1e-3):
         raise LayoutError("%s: side must be bottom or top" % name)
     if not devices:
         raise LayoutError("%s: no MIM units" % name)
-    units = [checked(device, "cap_cmim", ("plus", "minus")) for device in devices]
-    for unit, w, l in ((unit[0], unit[2], unit[3]) for unit in units):
-        if min(w, l) < MIM_MIN_SIDE or w * l > MIM_MAX_AREA or w * l * CMIM_PF_PER_UM2 > CMIM_MAX_PF + 1e-9:
-            raise LayoutError("%s: %s of %.3f x %.3f um is outside one cmim (%.2f pF at most)"
-                              % (name, unit, w, l, CMIM_MAX_PF))
+    units = [mim_unit(device, name) for device in devices]
     plus = sorted(set(unit[1]["plus"] for unit in units))
     minus = sorted(set(unit[1]["minus"] for unit in units))
     if len(plus) != 1 or len(minus) != 1:
@@ -150,10 +171,7 @@ def mim_block(layout, name, devices, side="bottom", amps=1e-3):
         shift = snap((columns - in_row) * pitch_x / 2)
         x = plate_x0 + MIM_ENCLOSURE + shift + column * pitch_x
         y = plate_y0 + MIM_ENCLOSURE + row * pitch_y
-        params = {"w": "%gu" % unit[2], "l": "%gu" % unit[3]}
-        device = layout.create_cell("cmim", "SG13_dev", params)
-        if device is None:
-            raise LayoutError("PCell cmim of library SG13_dev not found (is KLAYOUT_PATH set?)")
+        device = cmim(layout, unit[2], unit[3])
         cell.insert(pya.CellInstArray(device.cell_index(), pya.Trans(blocks.dbu(x), blocks.dbu(y))))
         if column == 0:
             plates.insert(blocks.box(x - MIM_ENCLOSURE, y - MIM_ENCLOSURE,
@@ -188,6 +206,351 @@ def mim_block(layout, name, devices, side="bottom", amps=1e-3):
         flip(cell, height)
         pins = flipped_pins(pins, height)
     return blocks.Block(name, cell, block_width, height, pins)
+
+
+# MIM GRID
+class Unit:
+    """A cmim of a grid, with the cell that draws it and, once the grid is laid out, its MIM origin."""
+
+    def __init__(self, device, owner):
+        self.name, nets, self.w, self.l = mim_unit(device, owner)
+        self.plus = nets["plus"]
+        self.minus = nets["minus"]
+        self.owner = owner
+        self.row = self.column = None
+        self.x = self.y = 0.0
+
+    def joins(self, other):
+        """True for a unit of the same cell on the same plates, which shares its Metal5 and TopMetal1."""
+        return (other is not None and other.owner == self.owner and other.plus == self.plus
+                and other.minus == self.minus)
+
+    def mim(self):
+        return (self.x, self.y, self.x + self.w, self.y + self.l)
+
+
+def guest_devices(devices, own):
+    """The cmim entries of another cell that come near enough to the own unit's side to take a grid place."""
+    side = max(max(unit.w, unit.l) for unit in own)
+    found = []
+    for device in devices:
+        if isinstance(device, dict) and device.get("model") == "cap_cmim":
+            _, _, w, l = mim_unit(device, "grid")
+            if max(w, l) >= GUEST_SHARE * side:
+                found.append(device)
+    return found
+
+
+def bridge(region, x0, y0, x1, y1):
+    if x1 > x0 + 1e-6 and y1 > y0 + 1e-6:
+        region.insert(blocks.box(x0, y0, x1, y1))
+
+
+SIDES = {"left": (0, -1), "right": (0, 1), "bottom": (-1, 0), "top": (1, 0)}
+
+
+class Grid:
+    """Units of one cell and guest units of other cells in rows and columns, nearest to square.
+
+    Every guest group (the units on one pair of plates) takes a column from the left and is stacked from
+    the bottom row, so that each group reaches the bottom edge. The own units fill the other places row by
+    row from the bottom. A column is as wide as its widest unit and a row as tall as its tallest. Two
+    columns or rows are MIM_GAP apart where every neighbour across them, diagonal ones included, shares
+    its plates, and MIM_SPLIT apart elsewhere."""
+
+    def __init__(self, own, guests):
+        if not own:
+            raise LayoutError("a MIM grid needs units of its own")
+        self.units = list(own) + list(guests)
+        names = [unit.name for unit in self.units]
+        if len(set(names)) != len(names):
+            raise LayoutError("a MIM unit is listed twice in the grid")
+        count = len(self.units)
+        self.columns = int(math.ceil(math.sqrt(count) - 1e-9))
+        self.rows = int(math.ceil(count / self.columns - 1e-9))
+
+        # PLACES
+        groups = []
+        for unit in guests:
+            group = next((group for group in groups if group[0].joins(unit)), None)
+            if group is None:
+                groups.append([unit])
+            else:
+                group.append(unit)
+        if len(groups) >= self.columns or any(len(group) > self.rows for group in groups):
+            raise LayoutError("%d guest groups of up to %d units leave no place on the bottom row of a %d by %d grid"
+                              % (len(groups), max(len(group) for group in groups), self.columns, self.rows))
+        self.places = {}
+        for column, group in enumerate(groups):
+            for row, unit in enumerate(group):
+                self.places[(row, column)] = unit
+        free = [(row, column) for row in range(self.rows) for column in range(self.columns)
+                if (row, column) not in self.places]
+        for unit, place in zip(own, free):
+            self.places[place] = unit
+        for (row, column), unit in self.places.items():
+            unit.row, unit.column = row, column
+
+        # COLUMNS AND ROWS
+        widths = [max([unit.w for unit in self.units if unit.column == column], default=0.0)
+                  for column in range(self.columns)]
+        heights = [max([unit.l for unit in self.units if unit.row == row], default=0.0) for row in range(self.rows)]
+        column_gaps = [self.gap(lambda unit: unit.column, lambda unit: unit.row, column)
+                       for column in range(self.columns - 1)]
+        row_gaps = [self.gap(lambda unit: unit.row, lambda unit: unit.column, row) for row in range(self.rows - 1)]
+        xs = [snap(MIM_ENCLOSURE + sum(widths[:column]) + sum(column_gaps[:column]))
+              for column in range(self.columns)]
+        ys = [snap(MIM_ENCLOSURE + sum(heights[:row]) + sum(row_gaps[:row])) for row in range(self.rows)]
+        for unit in self.units:
+            unit.x, unit.y = xs[unit.column], ys[unit.row]
+        self.width = snap(xs[-1] + widths[-1] + MIM_ENCLOSURE)
+        self.height = snap(ys[-1] + heights[-1] + MIM_ENCLOSURE)
+
+    def gap(self, along, across, index):
+        pairs = [(first, second) for first in self.units for second in self.units
+                 if along(first) == index and along(second) == index + 1 and abs(across(first) - across(second)) <= 1]
+        return MIM_GAP if all(first.joins(second) for first, second in pairs) else MIM_SPLIT
+
+    def neighbour(self, unit, side):
+        row, column = SIDES[side]
+        return self.places.get((unit.row + row, unit.column + column))
+
+    def plate(self, unit, layer):
+        """The unit's own Metal5 or TopMetal1 box. TopMetal1 stops TOPMETAL_EDGE past a MIM that faces
+        other plates, so that the two plates keep TM1.b."""
+        reach = {}
+        for side in SIDES:
+            other = self.neighbour(unit, side)
+            split = layer == "TopMetal1" and other is not None and not unit.joins(other)
+            reach[side] = TOPMETAL_EDGE if split else MIM_ENCLOSURE
+        x0, y0, x1, y1 = unit.mim()
+        return (x0 - reach["left"], y0 - reach["bottom"], x1 + reach["right"], y1 + reach["top"])
+
+    def plates(self, owner, layer):
+        """Metal5 or TopMetal1 of the owner's units, joined across the gaps between units that share plates."""
+        region = pya.Region()
+        for unit in self.units:
+            if unit.owner != owner:
+                continue
+            a = self.plate(unit, layer)
+            region.insert(blocks.box(*a))
+            right, up = self.neighbour(unit, "right"), self.neighbour(unit, "top")
+            if unit.joins(right):
+                b = self.plate(right, layer)
+                bridge(region, a[2], max(a[1], b[1]), b[0], min(a[3], b[3]))
+            if unit.joins(up):
+                c = self.plate(up, layer)
+                bridge(region, max(a[0], c[0]), a[3], min(a[2], c[2]), c[1])
+            corner = self.places.get((unit.row + 1, unit.column + 1))
+            if unit.joins(right) and unit.joins(up) and unit.joins(corner):
+                b, c, d = self.plate(right, layer), self.plate(up, layer), self.plate(corner, layer)
+                bridge(region, min(a[2], c[2]), min(a[3], b[3]), max(b[0], d[0]), max(c[1], d[1]))
+        return region.merged()
+
+    def draw(self, cell, owner, dx=0.0, dy=0.0):
+        """The owner's units and plates, with the grid's origin at (dx, dy) of cell."""
+        layout = cell.layout()
+        for unit in self.units:
+            if unit.owner != owner:
+                continue
+            device = cmim(layout, unit.w, unit.l)
+            top = device.dbbox_per_layer(blocks.layer(layout, "TopMetal1"))
+            if max(-top.left, -top.bottom, top.right - unit.w, top.top - unit.l) > TOPMETAL_EDGE + 1e-6:
+                raise LayoutError("the kit drew %s with TopMetal1 more than %.2f um past its MIM"
+                                  % (unit.name, TOPMETAL_EDGE))
+            cell.insert(pya.CellInstArray(device.cell_index(),
+                                          pya.Trans(blocks.dbu(unit.x + dx), blocks.dbu(unit.y + dy))))
+        shift = pya.Trans(blocks.dbu(dx), blocks.dbu(dy))
+        for layer in ("Metal5", "TopMetal1"):
+            cell.shapes(blocks.layer(layout, layer)).insert(self.plates(owner, layer).transformed(shift))
+
+    def groups(self):
+        """The units of each plate group, the groups in their order along the bottom row."""
+        found = []
+        for unit in sorted(self.units, key=lambda unit: (unit.row, unit.column)):
+            group = next((group for group in found if group[0].joins(unit)), None)
+            if group is None:
+                found.append([unit])
+            else:
+                group.append(unit)
+        for group in found:
+            if not any(unit.row == 0 for unit in group):
+                raise LayoutError("the units of %s have no place on the bottom row" % group[0].name)
+        return found
+
+    def reach(self, group):
+        """The x span along the bottom edge under which a group's lanes can leave its plates."""
+        bottom = [self.plate(unit, "TopMetal1") for unit in group if unit.row == 0]
+        return min(box[0] for box in bottom), max(box[2] for box in bottom)
+
+
+def grid_block(layout, name, grid):
+    """The grid's own units as a cell, with PLUS on TopMetal1 and MINUS on Metal5 along the bottom edge
+    of its first bottom-row unit. The guests' places are left empty."""
+    cell = layout.create_cell(name)
+    grid.draw(cell, name)
+    first = min((unit for unit in grid.units if unit.owner == name and unit.row == 0), key=lambda unit: unit.column)
+    x0, _, x1, _ = first.mim()
+    pins = [blocks.Pin(first.plus, "TopMetal1", x0, 0.0, x1, MIM_ENCLOSURE),
+            blocks.Pin(first.minus, "Metal5", x0, 0.0, x1, MIM_ENCLOSURE)]
+    block = blocks.Block(name, cell, grid.width, grid.height, pins)
+    block.grid = grid
+    return block
+
+
+# MIM ARRAY
+class Lane:
+    """A net's way from the grid's plates down to its Metal5 pin on the bottom edge: a TopMetal1 strip
+    with a TopVia1 landing for PLUS, a Metal5 strip for MINUS."""
+
+    def __init__(self, net, layer, amps):
+        self.net = net
+        self.layer = layer
+        self.amps = amps
+        self.centre = None
+        self.pin_width = max(blocks.width_for(amps, "Metal5"), 1.0)
+        if layer == "TopMetal1":
+            self.cuts, landing_width, self.landing_height = landing_size(self.pin_width, amps)
+            self.width = max(TOPMETAL_MIN, self.pin_width)
+            self.span = max(self.width, landing_width)
+            self.landing_width = landing_width
+        else:
+            self.width = self.span = self.pin_width
+
+
+class LaneGroup:
+    def __init__(self, units, lanes, reach, spots):
+        self.units = units
+        self.lanes = lanes
+        self.low, self.high = reach
+        self.span = sum(lane.span for lane in lanes) + LANE_SPACE * (len(lanes) - 1)
+        self.spot = None           # (net's lane centre wanted, that centre's offset in the group)
+        offset = 0.0
+        for lane in lanes:
+            if spots.get(lane.net) is not None and self.spot is None:
+                self.spot = (spots[lane.net], offset + lane.span / 2)
+            offset += lane.span + LANE_SPACE
+
+
+def pack(sequence, width):
+    """Left edge of each block or lane group in turn, and the end of the row, or None when it fails."""
+    cursor = 0.0
+    places = []
+    for item in sequence:
+        if isinstance(item, LaneGroup):
+            start = max(cursor + LANE_CLEAR, item.low)
+            if item.spot is not None:
+                start = max(start, item.spot[0] - item.spot[1])
+            start = snap(start)
+            if start + item.span > item.high + 1e-6:
+                return None
+            places.append(start)
+            cursor = start + item.span + LANE_CLEAR
+        else:
+            places.append(snap(cursor))
+            cursor = snap(cursor) + item.width
+    if cursor > width + 1e-6:
+        return None
+    return places, cursor
+
+
+def arrange(row, groups, width):
+    """The order of blocks and lane groups along the bottom edge, with their x, that brings the lanes
+    nearest to their spots and then ends the row soonest. Lane groups keep their order."""
+    best = None
+    seen = set()
+    total = len(row) + len(groups)
+    for order in itertools.permutations(row):
+        key = tuple(round(block.width, 3) for block in order)
+        if key in seen:
+            continue
+        seen.add(key)
+        for slots in itertools.combinations(range(total), len(groups)):
+            blocks_left = iter(order)
+            groups_left = iter(groups)
+            sequence = [next(groups_left) if index in slots else next(blocks_left) for index in range(total)]
+            packed = pack(sequence, width)
+            if packed is None:
+                continue
+            places, end = packed
+            miss = sum(abs(x + item.spot[1] - item.spot[0]) for item, x in zip(sequence, places)
+                       if isinstance(item, LaneGroup) and item.spot is not None)
+            score = (round(miss, 3), round(end, 3))
+            if best is None or score < best[0]:
+                best = (score, sequence, places)
+    if best is None:
+        need = sum(block.width for block in row) + sum(group.span + 2 * LANE_CLEAR for group in groups)
+        raise LayoutError("%.2f um of small blocks and lanes do not fit under a grid of %.2f um" % (need, width))
+    return list(zip(best[1], best[2]))
+
+
+def mim_array(layout, name, grid_block, nets, amps, row, spots=None):
+    """The grid of grid_block with its guest units, and the small blocks of row along its bottom edge.
+
+    Each plate group drops a TopMetal1 lane for its PLUS and a Metal5 lane for its MINUS between the
+    small blocks to Metal5 pins on the bottom edge. nets renames grid_block's own nets, amps rates its
+    lanes (the guests' take SMALL_AMPS), and spots gives the x that a net's lane should take."""
+    if not row:
+        raise LayoutError("%s: no small blocks for the bottom row" % name)
+    grid = grid_block.grid
+    spots = dict(spots or {})
+    cell = layout.create_cell(name)
+    width = snap(grid.width + 2 * MARGIN)
+    dx, dy = MARGIN, snap(max(block.height for block in row) + GRID_LIFT)
+
+    # LANES
+    groups = []
+    for units in grid.groups():
+        own = units[0].owner == grid_block.name
+        rename = (lambda net: nets.get(net, net)) if own else (lambda net: net)
+        rating = amps if own else SMALL_AMPS
+        lanes = [Lane(rename(units[0].plus), "TopMetal1", rating), Lane(rename(units[0].minus), "Metal5", rating)]
+        low, high = grid.reach(units)
+        groups.append(LaneGroup(units, lanes, (low + dx, high + dx), spots))
+    unknown = sorted(set(spots) - set(lane.net for group in groups for lane in group.lanes))
+    if unknown:
+        raise LayoutError("%s: a spot is given for %s, which no lane carries" % (name, ", ".join(unknown)))
+
+    # UNITS
+    owners = []
+    for unit in grid.units:
+        if unit.owner != grid_block.name and unit.owner not in owners:
+            owners.append(unit.owner)
+    for owner in owners:
+        grid.draw(cell, owner, dx, dy)
+    cell.insert(pya.CellInstArray(grid_block.cell.cell_index(), pya.Trans(blocks.dbu(dx), blocks.dbu(dy))))
+
+    # BOTTOM ROW
+    pins = []
+    placed = []
+    for item, x in arrange(row, groups, width):
+        if not isinstance(item, LaneGroup):
+            cell.insert(pya.CellInstArray(item.cell.cell_index(), pya.Trans(blocks.dbu(x), 0)))
+            pins += [pin.moved(x, 0.0) for pin in item.pins]
+            placed.append((item, x))
+            continue
+        for lane in item.lanes:
+            centre = snap(x + lane.span / 2)
+            half = lane.pin_width / 2
+            if lane.layer == "TopMetal1":
+                land = (snap(centre - lane.landing_width / 2), PIN_HEIGHT,
+                        snap(centre - lane.landing_width / 2) + lane.landing_width, PIN_HEIGHT + lane.landing_height)
+                found = blocks.via_stack(cell, "Metal5", "TopMetal1", *land)
+                if found < lane.cuts:
+                    raise LayoutError("%s: %d TopVia1 for %s, %d wanted" % (name, found, lane.net, lane.cuts))
+                add_box(cell, "TopMetal1", centre - lane.width / 2, PIN_HEIGHT, centre + lane.width / 2, dy)
+                add_box(cell, "Metal5", centre - half, 0.0, centre + half, PIN_HEIGHT + TOPVIA_EDGE)
+            else:
+                add_box(cell, "Metal5", centre - half, 0.0, centre + half, dy)
+            pins.append(blocks.Pin(lane.net, "Metal5", centre - half, 0.0, centre + half, PIN_HEIGHT))
+            lane.centre = centre
+            x += lane.span + LANE_SPACE
+
+    block = blocks.Block(name, cell, width, snap(dy + grid.height + MARGIN), pins)
+    block.grid = grid
+    block.row = placed
+    block.lanes = [lane for group in groups for lane in group.lanes]
+    return block
 
 
 # RPPD RESISTORS

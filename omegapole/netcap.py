@@ -47,27 +47,37 @@ def read_capacitors(text):
     return capacitors, words
 
 
-def matching(net, words, ignore_case):
+def base(word):
+    """The net of a piece that resistance extraction split off, NET__SUFFIX, or the word itself."""
+    return word.split("__", 1)[0]
+
+
+def matching(net, words, ignore_case, pieces=False):
+    name = base if pieces else (lambda word: word)
     if not ignore_case:
-        return {net} if net in words else set()
-    return {word for word in words if word.lower() == net.lower()}
+        return {word for word in words if name(word) == net}
+    return {word for word in words if name(word).lower() == net.lower()}
 
 
-def net_load(capacitors, words, net, ignore_case=False):
-    """Total wiring capacitance of one net in farads, and its contributors, largest first."""
-    names = matching(net, words, ignore_case)
+def net_load(capacitors, words, net, ignore_case=False, pieces=False):
+    """Total wiring capacitance of one net in farads, and its contributors, largest first.
+
+    With pieces, the net's parts NET__* of a resistance extraction count as the net, and a
+    capacitor between two of them adds nothing."""
+    names = matching(net, words, ignore_case, pieces)
     if not names:
         raise NetcapError("net %s does not appear in the netlist" % net)
-    if len(names) > 1:
-        raise NetcapError("net %s matches %s when case is ignored" % (net, " and ".join(sorted(names))))
-    name = names.pop()
+    spellings = set(base(name) for name in names) if pieces else set(names)
+    if len(spellings) > 1:
+        raise NetcapError("net %s matches %s when case is ignored" % (net, " and ".join(sorted(spellings))))
+    name = spellings.pop()
 
     others = defaultdict(float)
     for first, second, value in capacitors:
-        if first == name:
-            others[second] += value
-        elif second == name:
-            others[first] += value
+        if first in names and second not in names:
+            others[base(second) if pieces else second] += value
+        elif second in names and first not in names:
+            others[base(first) if pieces else first] += value
     if not others:
         raise NetcapError("net %s has no wiring capacitor" % name)
     ranked = sorted(others.items(), key=lambda pair: (-pair[1], pair[0]))
@@ -94,12 +104,13 @@ def main(argv=None):
     parser.add_argument("netlist")
     parser.add_argument("nets", nargs="+", metavar="net")
     parser.add_argument("--ignore-case", action="store_true", help="match net names in any case")
+    parser.add_argument("--pieces", action="store_true", help="count the pieces NET__* of an R/C extraction")
     args = parser.parse_args(argv)
     try:
         with open(args.netlist) as handle:
             text = handle.read()
         capacitors, words = read_capacitors(text)
-        rows = [net_load(capacitors, words, net, args.ignore_case) for net in args.nets]
+        rows = [net_load(capacitors, words, net, args.ignore_case, args.pieces) for net in args.nets]
     except (OSError, UnicodeDecodeError, NetcapError) as error:
         print("netcap: %s: %s" % (args.netlist, error), file=sys.stderr)
         return 1

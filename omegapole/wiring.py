@@ -28,7 +28,8 @@ def measure(netlist_text, nets=WIRING_NETS):
         capacitors, words = netcap.read_capacitors(netlist_text)
         found = {}
         for net in nets:
-            _, farads, _ = netcap.net_load(capacitors, words, extracted_name(net), ignore_case=True)
+            _, farads, _ = netcap.net_load(capacitors, words, extracted_name(net), ignore_case=True,
+                                           pieces=True)
             found[net] = float(f"{farads * 1e15:.{DIGITS}g}")
     except netcap.NetcapError as error:
         raise WiringError(str(error)) from None

@@ -1,4 +1,6 @@
+import json
 import math
+from pathlib import Path
 
 import pytest
 
@@ -149,7 +151,9 @@ def test_nodesets_name_inner_nodes_through_the_instance(report):
 def test_ldo_benches_feed_the_block_and_join_the_breaks_outside_the_loop_bench(report, name):
     # the loop sweeps start below the poles that the model predicts
     poles = {"main": 2e3, "essf": 8e3, "ea": 4e3}
-    report = dict(report, predictions={"tt": {"pole_lowest_hz": poles}})
+    # the nodesets come from the operating points of a simulated sizing, which this report has not run
+    points = json.loads((Path(__file__).parent.parent / "sizing" / "ldo.json").read_text())["operating_points"]
+    report = dict(report, predictions={"tt": {"pole_lowest_hz": poles}}, operating_points={"tt": points["tt"]})
     text = bench.ldo_deck(report, "sizing/ldo.json", name)
     assert text.startswith("* ")
     assert bench.DUT in text

@@ -224,6 +224,69 @@ def test_startup_ramp_loads_and_time_budget():
     assert lines.count("meas tran vout_settled_v find v(vout) at=50u") == 2
 
 
+# NODESETS
+def _points(*loads_and_vg):
+    """A sizing with typical operating points of VIN 3.3 V at the given (load, VG, VBUF) triples."""
+    sizing = _sizing("ldo")
+    sizing["bench"]["loads_a"] = [load for load, _, _ in loads_and_vg]
+    sizing["operating_points"] = {"tt": [{"load_a": load, "nodes_v": {"VIN": 3.3, "VSS": 0.0, "VG": vg,
+                                                                       "VBUF": vbuf, "XESSF.Y": 0.5}}
+                                         for load, vg, vbuf in loads_and_vg]}
+    return sizing
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_nodesets_between_two_loads_are_interpolated_in_log_load(order):
+    sizing = _points(*[(1e-4, 2.7, 1.7), (1e-2, 2.5, 1.6)][::order])
+    # 1 mA lies halfway between 0.1 and 10 mA in log(load)
+    assert bench._nodeset_values(sizing, 1e-3) == {"ns_vbuf": pytest.approx(1.65), "ns_vg": pytest.approx(0.7)}
+    # VBUF, above VIN/2 at the lightest load, stays an offset below VIN: 3.3 - 1.6 V
+    assert bench._nodeset_values(sizing, 1e-2) == {"ns_vbuf": pytest.approx(1.7), "ns_vg": pytest.approx(0.8)}
+
+
+def test_a_node_keeps_its_rail_at_every_load():
+    # VBUF lies above VIN/2 at the light load and below it at the heavy one, and stays an offset below VIN
+    sizing = _points((1e-4, 2.7, 1.7), (1e-2, 2.5, 1.6))
+    param, nodeset = bench._nodesets(sizing, 1e-4)
+    assert nodeset == ".nodeset v(xdut.vbuf)={vdd-ns_vbuf} v(vg)={vdd-ns_vg}"
+    assert param == ".param ns_vbuf=1.6 ns_vg=0.6"
+    assert bench._nodesets_at(sizing, 1e-2) == ["alterparam ns_vbuf = 1.7", "alterparam ns_vg = 0.8"]
+
+
+@pytest.mark.parametrize("load", [0.9e-4, 1.1e-2])
+def test_a_load_outside_the_sized_ones_fails(load):
+    with pytest.raises(bench.BenchError, match="no operating point .* reaches"):
+        bench._nodeset_values(_points((1e-4, 2.7, 1.7), (1e-2, 2.5, 1.6)), load)
+
+
+def test_a_sizing_without_operating_points_fails():
+    sizing = _sizing("ldo")
+    del sizing["operating_points"]
+    with pytest.raises(bench.BenchError, match="no operating points at tt"):
+        bench.ldo_deck(sizing, "sizing/ldo.json", "dc")
+
+
+def test_a_node_missing_at_one_load_fails():
+    sizing = _points((1e-4, 2.7, 1.7), (1e-2, 2.5, 1.6))
+    del sizing["operating_points"]["tt"][1]["nodes_v"]["VG"]
+    with pytest.raises(bench.BenchError, match="has no node VG"):
+        bench._nodeset_values(sizing, 1e-2)
+
+
+@pytest.mark.parametrize("name", ["dc", "iq", "psr", "noise", "loop", "line_step"])
+def test_every_analysis_runs_after_the_nodesets_of_its_load_and_a_reset(name):
+    lines = _ldo_deck(name).splitlines()
+    parameters = {word.split("=")[0] for word in next(line for line in lines if line.startswith(".param ns_")).split()[1:]}
+    for index, line in enumerate(lines):
+        if line.split()[:1] and line.split()[0] in ("op", "ac", "noise", "tran"):
+            reset = max(number for number in range(index) if lines[number] == "reset")
+            assert lines[reset + 1].startswith("alter iload dc = ")
+            load = float(lines[reset + 1].split()[-1])
+            moved = [line for line in lines[:reset] if line.startswith("alterparam ")][-len(parameters):]
+            assert {line.split()[1] for line in moved} == parameters
+            assert moved == bench._nodesets_at(_sizing("ldo"), load)
+
+
 # REGULATOR LOOP BENCH
 def _with_poles(poles):
     """The regulator's sizing with pole_lowest_hz of each corner, {corner: {loop: Hz}}, in its predictions."""
@@ -324,7 +387,6 @@ RQ vin vss 100k
 RB ibias vss 100k
 {nodesets}
 .ends"""
-NODES = ("fb", "va2", "vbuf", "vls", "vset", "va1")
 
 
 def _corners(points):
@@ -333,9 +395,11 @@ def _corners(points):
 
 def _run_stand_in(tmp_path, name, vout, vmir=((0, 1.2),), gain=0.0, series_ohm=0.0):
     series = f"RS sense_out drive {series_ohm:g}" if series_ohm else "VSHORT sense_out drive 0"
-    cell = STAND_IN.format(vout=_corners(vout), vmir=_corners(vmir), series=series, gain=gain,
-                           nodesets="\n".join(f"RN{node} {node} vss 1k" for node in NODES))
     lines = _ldo_deck(name).splitlines()
+    # every inner node that the deck's nodesets name, tied to VSS so that it exists in the stand-in
+    nodes = re.findall(r"v\(xdut\.(\w+)\)", "".join(line for line in lines if line.startswith(".nodeset")))
+    cell = STAND_IN.format(vout=_corners(vout), vmir=_corners(vmir), series=series, gain=gain,
+                           nodesets="\n".join(f"RN{node} {node} vss 1k" for node in nodes))
     (tmp_path / "deck.sp").write_text("\n".join([lines[0], ".param vdd=3.3", cell, *lines[1:]]))
     done = subprocess.run([simulator.ngspice(), "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr

@@ -98,3 +98,37 @@ def test_missing_file_fails(tmp_path):
     result = run(tmp_path / "none.spice", "A")
     assert result.returncode != 0
     assert len(result.stderr.strip().splitlines()) == 1
+
+
+# PIECES OF AN R/C EXTRACTION
+def pieces(case, net):
+    capacitors, words = read_capacitors((CASES / (case + ".spice")).read_text())
+    return net_load(capacitors, words, net, ignore_case=True, pieces=True)
+
+
+def test_pieces_of_a_net_add_up_and_their_own_capacitor_drops_out():
+    name, total, ranked = pieces("pieces", "A")
+    assert name == "A"
+    assert total == pytest.approx(6.5e-15)
+    assert femto(ranked) == [("VSS", 5.0), ("B", 1.0), ("g", 0.5)]
+
+
+def test_pieces_count_on_both_sides_of_a_capacitor():
+    assert femto(pieces("pieces", "VSS")[2]) == [("A", 5.0)]
+    assert femto(pieces("pieces", "B")[2]) == [("A", 1.0), ("g", 0.25)]
+
+
+def test_without_pieces_only_the_named_node_counts():
+    capacitors, words = read_capacitors((CASES / "pieces.spice").read_text())
+    assert net_load(capacitors, words, "A")[1] == pytest.approx(1e-15)
+
+
+def test_pieces_of_one_net_in_two_spellings_fail():
+    with pytest.raises(NetcapError, match="a and A|A and a"):
+        pieces("pieces_two_spellings", "A")
+
+
+def test_command_counts_pieces():
+    done = run(CASES / "pieces.spice", "A", "--pieces")
+    assert done.returncode == 0, done.stderr
+    assert "6.50" in done.stdout

@@ -23,15 +23,19 @@ layout = blocks.new_layout()
 
 def line(entries):
     found = []
-    for name, width, height, pins in entries:
+    for name, width, height, pins, *drawn in entries:
         cell = layout.create_cell(name)
+        for shape in (drawn[0] if drawn else []):
+            blocks.add_box(cell, "Metal3", *shape)
         found.append((blocks.Block(name, cell, width, height, [blocks.Pin(*pin) for pin in pins]), None))
     return found
 
 
 lower = line(spec["lower"])
 upper = line(spec["upper"])
-block = placer.assemble(layout, "toy", lower, upper, spec["ports"], spec["widths"], spec["amps"])
+senses = {net: placer.Sense(*sense) for net, sense in spec.get("senses", {}).items()}
+block = placer.assemble(layout, "toy", lower, upper, spec["ports"], spec["widths"], spec["amps"],
+                        spec.get("labels"), senses)
 
 
 def boxes(name):
@@ -51,7 +55,10 @@ for index in layout.layer_indexes():
 pins = []
 for number, item in enumerate(block.placed):
     for net, pin in item.pins():
-        pins.append({"net": net, "layer": pin.layer, "box": list(pin.box), "lower": number < len(lower)})
+        pins.append({"net": net, "layer": pin.layer, "box": list(pin.box), "lower": number < len(lower),
+                     "block": item.block.name})
+index = layout.find_layer(*blocks.LAYERS["Metal3"])
+above = pya.Region(block.cell.shapes(index)) & pya.Region(blocks.box(-1e3, block.channel[0], 1e3, 1e3))
 result = {
     "channel": list(block.channel),
     "tracks": {net: [t.x0, t.x1, t.y, t.width] for net, t in block.tracks.items()},
@@ -59,7 +66,10 @@ result = {
     "pins": pins,
     "labels": labels,
     "shapes": {name: boxes(name) for name in ("Metal3", "Metal4", "Metal5", "Via3", "Via4")},
-    "rules": {"TRACK_GAP": placer.TRACK_GAP, "RISER": placer.RISER, "LABEL_INSET": placer.LABEL_INSET},
+    "metal3_above": [[p.bbox().left * layout.dbu, p.bbox().bottom * layout.dbu, p.bbox().right * layout.dbu,
+                      p.bbox().top * layout.dbu] for p in above.merged().each()],
+    "rules": {"TRACK_GAP": placer.TRACK_GAP, "RISER": placer.RISER, "LABEL_INSET": placer.LABEL_INSET,
+              "SENSE_TAB": placer.SENSE_TAB},
 }
 print("RESULT " + json.dumps(result))
 """
@@ -297,3 +307,119 @@ def test_refused_split_keeps_the_device(tmp_path):
     found = parsed(run(tmp_path, SPLIT, name="MB", parts=3))
     assert found["error"] is not None
     assert sorted(found["devices"]) == ["MB"]
+
+
+# SENSE TRACK AND LABELS AT PINS
+# drv drives S through its pin at x 2 to 4, tap only senses it. The sense stub of 1 um starts
+# TRACK_GAP right of that pin, at x 4.6 to 5.6, and the tab reaches SENSE_TAB into the pin.
+SENSED = {
+    "lower": [["drv", 12.0, 6.0, [["S", "Metal3", 2.0, 5.0, 4.0, 6.0], ["G", "Metal3", 8.0, 5.0, 9.0, 6.0]]],
+              ["tap", 6.0, 4.0, [["S", "Metal3", 1.0, 3.0, 2.0, 4.0], ["G", "Metal3", 3.0, 3.0, 4.0, 4.0]]]],
+    "upper": [["up", 24.0, 5.0, [["S", "Metal5", 3.0, 0.0, 5.0, 1.0], ["G", "Metal5", 10.0, 0.0, 11.0, 1.0]]]],
+    "ports": ["S", "G"], "widths": {}, "amps": {}, "labels": {"S": "drv"},
+    "senses": {"S": ["drv", ["tap"], 1.0]},
+}
+SENSE_STUB = [4.6, 5.6]
+
+
+def sensed(change=None):
+    spec = copy.deepcopy(SENSED)
+    if change:
+        change(spec)
+    return spec
+
+
+def over(cut, span):
+    return span[0] - TOL < cut[0] and cut[2] < span[1] + TOL
+
+
+@pytest.fixture(scope="module")
+def sense_toy(tmp_path_factory):
+    return parsed(assemble(tmp_path_factory.mktemp("sense"), SENSED))
+
+
+def test_sense_track_is_a_track_of_its_own(sense_toy):
+    assert sorted(sense_toy["tracks"]) == ["G", "S", "S:sense"]
+    assert sense_toy["tracks"]["S:sense"][3] == pytest.approx(1.0)
+    x0, x1, _, _ = sense_toy["tracks"]["S:sense"]
+    tap = next(pin for pin in sense_toy["pins"] if pin["block"] == "tap" and pin["net"] == "S")
+    assert x0 == pytest.approx(min(SENSE_STUB[0], tap["box"][0]))
+    assert x1 == pytest.approx(max(SENSE_STUB[1], tap["box"][2]))
+
+
+def test_sense_cuts_sit_on_the_member_and_the_stub_only(sense_toy):
+    tap = next(pin for pin in sense_toy["pins"] if pin["block"] == "tap" and pin["net"] == "S")
+    track = track_box(sense_toy["tracks"]["S:sense"])
+    cuts = [cut for cut in sense_toy["shapes"]["Via3"] if inside(cut, track)]
+    on_tap = [cut for cut in cuts if over(cut, tap["box"][0::2])]
+    on_stub = [cut for cut in cuts if over(cut, SENSE_STUB)]
+    assert on_tap and on_stub
+    assert len(on_tap) + len(on_stub) == len(cuts)
+    bus = track_box(sense_toy["tracks"]["S"])
+    assert not any(over(cut, SENSE_STUB) for cut in sense_toy["shapes"]["Via3"] if inside(cut, bus))
+
+
+def test_sense_joins_the_bus_only_inside_the_pin(sense_toy):
+    low = sense_toy["channel"][0]
+    pin = next(pin for pin in sense_toy["pins"] if pin["block"] == "drv" and pin["net"] == "S")
+    tab = [shape for shape in sense_toy["shapes"]["Metal3"] if shape[3] == pytest.approx(low) and shape[1] < low]
+    assert len(tab) == 1
+    assert tab[0][0] == pytest.approx(pin["box"][2] - sense_toy["rules"]["SENSE_TAB"])
+    assert tab[0][1] == pytest.approx(pin["box"][1]) and tab[0][2] == pytest.approx(SENSE_STUB[1])
+    for shape in sense_toy["metal3_above"]:
+        crosses = [span for span in (pin["box"][0::2], SENSE_STUB) if shape[0] < span[1] and span[0] < shape[2]]
+        assert len(crosses) < 2, shape
+
+
+def test_label_sits_on_the_named_pin(sense_toy):
+    found = [label for label in sense_toy["labels"] if label["text"] == "S"]
+    pin = next(pin for pin in sense_toy["pins"] if pin["block"] == "drv" and pin["net"] == "S")
+    assert len(found) == 1
+    assert found[0]["layer"] == [30, 25]
+    assert found[0]["x"] == pytest.approx((pin["box"][0] + pin["box"][2]) / 2)
+    assert found[0]["y"] == pytest.approx((pin["box"][1] + pin["box"][3]) / 2)
+    assert sense_toy["tracks"]["S"][0] == pytest.approx(pin["box"][0])
+    edge = next(label for label in sense_toy["labels"] if label["text"] == "G")
+    assert edge["x"] == pytest.approx(sense_toy["rules"]["LABEL_INSET"]) and edge["layer"] == [50, 25]
+
+
+@pytest.mark.parametrize("width, message", [
+    (1.0, None),
+    (0.99, "the S sense track of 0.99 um is under 1.00 um"),
+])
+def test_sense_width_limit(tmp_path, width, message):
+    result = assemble(tmp_path, sensed(lambda spec: spec["senses"]["S"].__setitem__(2, width)))
+    if message is None:
+        assert result.returncode == 0, result.stdout + result.stderr
+    else:
+        assert result.returncode != 0
+        assert message in result.stdout + result.stderr
+
+
+# Metal3 drawn inside drv: its own trunk under the pin is fine, a wire 0.5 um below the tab is not.
+@pytest.mark.parametrize("drawn, message", [
+    ([[2.0, 0.0, 4.0, 6.0]], None),
+    ([[2.0, 0.0, 4.0, 6.0], [4.2, 3.0, 5.0, 4.5]], "the sense tab beside S of drv meets other Metal3"),
+])
+def test_sense_tab_keeps_clear_of_the_block(tmp_path, drawn, message):
+    result = assemble(tmp_path, sensed(lambda spec: spec["lower"][0].append(drawn)))
+    if message is None:
+        assert result.returncode == 0, result.stdout + result.stderr
+    else:
+        assert result.returncode != 0
+        assert message in result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda spec: spec["senses"]["S"].__setitem__(0, "up"), "up needs one Metal3 pin of S"),
+    (lambda spec: spec["senses"]["S"].__setitem__(1, ["tap", "none"]), "sense member none has no pin of S"),
+    (lambda spec: spec["senses"]["S"].__setitem__(1, ["drv"]), "sense member drv has no pin of S"),
+    (lambda spec: spec["lower"][0][3][1].__setitem__(2, 5.9), "meets the stub of G"),
+    (lambda spec: spec["labels"].update(S="up2"), "up2 has no pin of S to carry its label"),
+    (lambda spec: spec["labels"].update(Q="drv"), "a label is placed for Q, which is no port"),
+], ids=["junction-on-metal5", "member-without-pin", "junction-as-member", "stub-beside-another-pin",
+        "label-block-without-pin", "label-for-no-port"])
+def test_bad_sense_or_label_is_refused(tmp_path, change, message):
+    result = assemble(tmp_path, sensed(change))
+    assert result.returncode != 0
+    assert message in result.stdout + result.stderr

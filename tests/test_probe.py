@@ -103,7 +103,14 @@ def test_control_is_unrolled_and_restores_every_injection():
     assert lines[:2] == ["set wr_singlescale", "set wr_vecnames"]
     assert not any("$" in line or "foreach" in line for line in lines)
     assert [line for line in lines if line.startswith("alter iload")] == \
-        ["alter iload dc = 0.0001", "alter iload dc = 0.005"]
+        ["alter iload dc = 0.0001"] * 4 + ["alter iload dc = 0.005"] * 4
+    # every AC run starts from a reset circuit at its own load
+    runs = [index for index, line in enumerate(lines) if line.startswith("ac ")]
+    for index in runs:
+        before = lines[:index]
+        last_reset = len(before) - 1 - before[::-1].index("reset")
+        assert lines[last_reset + 1].startswith("alter iload")
+        assert not any(line.startswith("ac ") for line in lines[last_reset:index])
     assert [line.split()[1] for line in lines if line.startswith("wrdata")] == \
         ["loop_main_0.txt", "loop_ea_0.txt", "loop_main_1.txt", "loop_ea_1.txt"]
     assert lines.count("ac dec 5 10 1e+09") == 8

@@ -123,18 +123,79 @@ STARTUP_READ_S = 50e-6            # 40 us after the end of the ramp
 STARTUP_STOP_S = 52e-6
 STARTUP_MAX_STEP_S = 10e-9             # at 20 ns ngspice stops on a time step too small as VIN reaches vdd
 STARTUP_LOADS_OHM = (12e3, 240.0)
+# ngspice's noise analysis refuses KLU, so the noise bench keeps the default solver
+SOLVER = ("* KLU, because the R/C extraction runs three times slower on ngspice's default sparse solver",
+          ".options klu")
+# With ngspice's default pivrel of 1e-3, the source stepping of the R/C extraction stopped on a singular
+# matrix in 3 of the 40 mismatch samples of the dc bench, and in none with 1e-6.
+PIVOT = ("* partial pivoting down to a millionth of a column's largest entry, because with the default",
+         "* thousandth the source stepping of the R/C extraction stops on a singular matrix in some samples",
+         ".options pivrel=1e-6")
 TRAN_OPTIONS = ("* gear integration, because with trap ngspice stops on a time step too small while VOUT rings",
                 ".options method=gear")
 
 
-def _nodesets(sizing):
-    # the rail offsets of sizing/ldo.json, with {vdd} for VIN so that they follow the corner
+# Nodes of the sizing report's operating points that get no nodeset: the sources' own nodes, and the
+# E-SSF's inner nodes, which the extraction names otherwise (xessf_y for XESSF.Y).
+NODESET_SKIPPED = ("VIN", "VSS", "VREF")
+NODESET_CORNER = "tt"
+
+
+def _operating_point(sizing, load):
+    """Node voltages of the sizing report's typical operating point at a load, interpolated in log(load)
+    between the two sized loads around it."""
+    try:
+        points = sorted(sizing["operating_points"][NODESET_CORNER], key=lambda point: point["load_a"])
+    except (KeyError, TypeError):
+        raise BenchError(f"the sizing report has no operating points at {NODESET_CORNER}, so the benches "
+                         "have no nodesets: size the block again") from None
+    loads = [point["load_a"] for point in points]
+    if not loads or not loads[0] <= load <= loads[-1]:
+        raise BenchError(f"no operating point of the sizing report reaches a load of {load:g} A")
+    upper = next(index for index, value in enumerate(loads) if value >= load)
+    lower = max(upper - 1, 0)
+    if loads[upper] == load or upper == lower:
+        return dict(points[upper]["nodes_v"])
+    share = math.log(load / loads[lower]) / math.log(loads[upper] / loads[lower])
+    low, high = points[lower]["nodes_v"], points[upper]["nodes_v"]
+    return {node: low[node] + share * (high[node] - low[node]) for node in low if node in high}
+
+
+def _below_vin(sizing):
+    """{node: True where the nodeset is an offset below VIN}: the nodes above half of the typical VIN at
+    the lightest sized load, so that they follow the corner's vdd. The choice holds at every load."""
+    point = _operating_point(sizing, min(sizing["bench"]["loads_a"]))
+    return {node: volts > point["VIN"] / 2 for node, volts in sorted(point.items())
+            if node not in NODESET_SKIPPED and "." not in node}
+
+
+def _nodeset_values(sizing, load):
+    """{parameter: value} of the nodesets at a load, each an offset below VIN or a voltage (_below_vin)."""
+    point = _operating_point(sizing, load)
+    values = {}
+    for node, below in _below_vin(sizing).items():
+        if node not in point:
+            raise BenchError(f"the sizing report's operating point at {load:g} A has no node {node}")
+        values[f"ns_{node.lower()}"] = round(point["VIN"] - point[node] if below else point[node], 5)
+    return values
+
+
+def _nodesets(sizing, load):
+    """The nodeset line, whose values are parameters, and the .param line of their values at a load."""
     ports = set(sizing["ports"])
     parts = []
-    for node, (rail, offset) in sizing["bench"]["nodesets"].items():
+    for node, below in _below_vin(sizing).items():
         name = node.lower() if node in ports else f"xdut.{node.lower()}"
-        parts.append(f"v({name})={{vdd{offset:+g}}}" if rail == "VIN" else f"v({name})={offset:g}")
-    return ".nodeset " + " ".join(parts)
+        parameter = f"ns_{node.lower()}"
+        parts.append(f"v({name})={{vdd-{parameter}}}" if below else f"v({name})={{{parameter}}}")
+    values = _nodeset_values(sizing, load)
+    return [".param " + " ".join(f"{key}={value:g}" for key, value in values.items()),
+            ".nodeset " + " ".join(parts)]
+
+
+def _nodesets_at(sizing, load):
+    """Control lines that move the nodesets to a load; they take effect at the next reset."""
+    return [f"alterparam {key} = {value:g}" for key, value in _nodeset_values(sizing, load).items()]
 
 
 def _time(seconds):
@@ -207,11 +268,11 @@ def _load_step_runs(light, heavy):
     return lines
 
 
-def _line_step_runs(light, heavy):
+def _line_step_runs(light, heavy, at):
     _, (rise, fall), stop = _steps(*LINE_V, LINE_EDGE_S)
     lines = []
     for label, load in (("LIGHT", light), ("FULL", heavy)):
-        lines += [f"* {label} LOAD", f"alter iload dc = {load:g}",
+        lines += [f"* {label} LOAD", *at(load),
                   f"tran 1n {_time(stop)} 0 {_time(LINE_MAX_STEP_S)}",
                   *_edge_points((("rise", rise), ("fall", fall))),
                   "let dev_rise = vecmax(abs(v(vout)[rise, fall] - v(vout)[rise]))",
@@ -225,7 +286,7 @@ def _line_step_runs(light, heavy):
 def _startup_runs(light, heavy):
     lines = []
     for label, ohm in zip(("LIGHT", "FULL"), STARTUP_LOADS_OHM):
-        lines += [f"* {label} LOAD", f"alter rload = {ohm:g}",
+        lines += [f"* {label} LOAD", "reset", f"alter rload = {ohm:g}",
                   f"tran 1n {_time(STARTUP_STOP_S)} 0 {_time(STARTUP_MAX_STEP_S)}",
                   f"meas tran vout_settled_v find v(vout) at={_time(STARTUP_READ_S)}",
                   "meas tran vout_peak_v max v(vout)", ""]
@@ -301,37 +362,53 @@ def ldo_deck(sizing, source, name):
         lines += ["", "* VIN starts from 0 V, so the run has no nodesets", OPTIONS]
     else:
         lines += ["", "* Newton from the nodesets, then source stepping; gmin stepping fails on this block",
-                  OPTIONS, _nodesets(sizing)]
+                  OPTIONS,
+                  "* every node at the typical operating point of the sizing report, VIN-relative above VIN/2;",
+                  "* the control lines move them to each load before its reset, and the first load is set here",
+                  *_nodesets(sizing, light)]
+    lines += PIVOT
+    if name != "noise":
+        lines += SOLVER
     if name in TRANSIENT:
         lines += TRAN_OPTIONS
     lines += ["", ".control"]
+    if name != "load_step":
+        lines += ["* reset before each analysis, so that every operating point starts from the nodesets; on the R/C",
+                  "* extraction the source stepping failed in some mismatch samples from the states of the run before"]
+    def at(load):
+        return [*_nodesets_at(sizing, load), "reset", f"alter iload dc = {load:g}"]
+
     if name == "dc":
         dc_loads = (1e-4, 1e-3, 2e-3, 5e-3)
         for index, load in enumerate(dc_loads, 1):
-            lines += [f"alter iload dc = {load:g}", "op", "let vout_v = v(vout)", "print vout_v"]
+            lines += [*at(load), "op", "let vout_v = v(vout)", "print vout_v"]
+        # every node at full load, for the drop from MP's drain to the VOUT pin (benches/dc_post.py)
+        lines += ["set filetype=ascii", "write dc_full_load.raw"]
         lines += [f"let load_reg_mv = abs(op1.v(vout) - op{len(dc_loads)}.v(vout)) * 1000", "print load_reg_mv",
-                  f"alter iload dc = {light:g}",
-                  "alter vin dc = 3.0", "op", "alter vin dc = 3.6", "op",
+                  *at(light), "alter vin dc = 3.0", "op",
+                  *at(light), "alter vin dc = 3.6", "op",
                   f"let line_reg_mv = abs(op{len(dc_loads) + 2}.v(vout) - op{len(dc_loads) + 1}.v(vout)) * 1000",
                   "print line_reg_mv"]
     elif name == "iq":
-        lines += [f"alter iload dc = {light:g}", "op", f"let iq_ua = -i(vin) * 1e6 - {light * 1e6:g}", "print iq_ua",
-                  f"alter iload dc = {heavy:g}", "op", f"let ignd_full_ua = -i(vin) * 1e6 - {heavy * 1e6:g}",
+        lines += [*at(light), "op", f"let iq_ua = -i(vin) * 1e6 - {light * 1e6:g}", "print iq_ua",
+                  *at(heavy), "op", f"let ignd_full_ua = -i(vin) * 1e6 - {heavy * 1e6:g}",
                   "print ignd_full_ua"]
     elif name == "psr":
         for load in (light, heavy):
-            lines += [f"alter iload dc = {load:g}", "ac dec 20 10 1e9", "let psr_db = db(v(vout))",
+            lines += [*at(load), "ac dec 20 10 1e9", "let psr_db = db(v(vout))",
                       "meas ac psr_10k_db find psr_db at=1e4", "meas ac psr_worst_db max psr_db from=10 to=1e9"]
     elif name == "noise":
         # each noise run adds a spectrum plot and then a plot of the integrated totals
         for index, load in enumerate((light, heavy)):
-            lines += [f"alter iload dc = {load:g}", "noise v(vout) vin dec 20 10 1e5 1",
+            lines += [*at(load), "noise v(vout) vin dec 20 10 1e5 1",
                       f"let vn_uvrms = noise{2 * index + 2}.onoise_total * 1e6", "print vn_uvrms"]
     elif name == "loop":
         from omegapole.emit import probe
         lines += ["* each loop's sweep starts a decade below its lowest predicted pole"]
         lines += probe.tian_control([loop for loop, _, _ in PROBES], loads, "ILOAD", fstart=loop_starts(sizing),
-                                    fstop=LOOP_STOP_HZ)
+                                    fstop=LOOP_STOP_HZ, before=[_nodesets_at(sizing, load) for load in loads])
+    elif name == "line_step":
+        lines += _line_step_runs(light, heavy, at)
     elif name in TRANSIENT:
         lines += TRANSIENT[name](light, heavy)
     lines += [".endc", ".end", ""]

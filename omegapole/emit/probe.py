@@ -23,13 +23,19 @@ def tian_elements(name, drive_node, load_node):
     ]
 
 
-def tian_control(probes, loads, load_source, fstart=1, fstop=10e9, points=10):
+def tian_control(probes, loads, load_source, fstart=1, fstop=10e9, points=10, before=None):
     """Control lines of the two AC runs per probe and load, each pair written to loop_{name}_{k}.txt.
 
     fstart is either one frequency for every probe or a mapping from each probe to its own.
     Every pair starts with 'destroy all', so the voltage run is always plot ac1. Plots
-    made before these lines are lost.
+    made before these lines are lost. Every AC run starts with 'reset' and sets its load again,
+    so that its operating point is found from the nodesets and not from the device states of the
+    run before: on the R/C extraction the source stepping failed in some mismatch samples when it
+    started from the converged solution of the run before, at the same load. before holds, for each
+    load, control lines that come ahead of its runs (the bench's nodesets for that load).
     """
+    if before is not None and len(before) != len(loads):
+        raise ValueError(f"{len(before)} sets of lines before the loads for {len(loads)} loads")
     starts = fstart if isinstance(fstart, Mapping) else dict.fromkeys(probes, fstart)
     missing = [name for name in probes if name not in starts]
     if missing:
@@ -37,14 +43,17 @@ def tian_control(probes, loads, load_source, fstart=1, fstop=10e9, points=10):
     sweeps = {name: f"ac dec {points} {starts[name]:g} {fstop:g}" for name in probes}
     lines = ["set wr_singlescale", "set wr_vecnames"]
     for index, load in enumerate(loads):
-        lines += ["", f"* LOAD {index}", f"alter {load_source.lower()} dc = {load:.9g}"]
+        setting = f"alter {load_source.lower()} dc = {load:.9g}"
+        lines += ["", f"* LOAD {index}", *(before[index] if before is not None else [])]
         for name in probes:
             voltage, current = f"vprb_{name.lower()}", f"iprb_{name.lower()}"
             lines += [
                 "destroy all",
+                "reset", setting,
                 f"alter @{voltage}[acmag] = 1",
                 sweeps[name],
                 f"alter @{voltage}[acmag] = 0",
+                "reset", setting,
                 f"alter @{current}[acmag] = 1",
                 sweeps[name],
                 f"alter @{current}[acmag] = 0",

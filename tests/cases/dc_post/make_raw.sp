@@ -1,0 +1,20 @@
+* written by ngspice from tests/cases/dc_post/make_raw.sp: the drain pieces of MP 2 mV and 5 mV above VOUT
+.subckt ldo VIN VSS VOUT VG
+V85 VOUT__label2xt85 VOUT 0.002
+V86 VOUT__label2xt86 VOUT 0.005
+R85 VOUT__label2xt85 VSS 1k
+R86 VOUT__label2xt86 VSS 1k
+.ends ldo
+VIN vin 0 3.3
+VOUT vout 0 1.2
+VG vg 0 2.6
+XDUT vin 0 vout vg ldo
+* run from tests/cases/dc_post: ngspice -b make_raw.sp
+.control
+op
+set filetype=ascii
+write pieces.raw
+dc vout 1.2 1.3 0.1
+write sweep.raw
+.endc
+.end
