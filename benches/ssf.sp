@@ -24,9 +24,9 @@ ITEST vss out dc 0 ac 1
 * v() in an AC measure is the real part, which at 100 Hz is the output resistance
 ac dec 10 10 1k
 meas ac rout_ohm find v(out) at=100
-ac lin 3 3377573.1 3445806.9
+ac lin 3 3377672.1 3445907.9
 let zout = mag(v(out))
-meas ac zout_fc_light_ohm find zout at=3411690
+meas ac zout_fc_light_ohm find zout at=3411790
 
 * FULL-LOAD BIAS
 * 15.92 times the light-load references, the adaptive unit's rise in the regulator
@@ -34,8 +34,8 @@ alter irefn dc = 7.961e-05
 alter irefp dc = 7.961e-05
 ac dec 10 10 1k
 meas ac rout_heavy_ohm find v(out) at=100
-ac lin 3 24942159 25446041
+ac lin 3 24942753 25446647
 let zout = mag(v(out))
-meas ac zout_fc_heavy_ohm find zout at=25194100
+meas ac zout_fc_heavy_ohm find zout at=25194700
 .endc
 .end

@@ -24,12 +24,16 @@ CORE_WIDTHS = {"VIN": 2.0, "VSS": 2.0, "VG_DRV": 0.5, "XESSF.Y": 0.4, "VOUT": 1.
 # the VIN track feeds the core alone. The VOUT bus carries the 5 mA edge of a load step into CL.
 TRACK_WIDTHS = {"VIN": 2.0, "VOUT": 5.2, "VSS": 2.0, "VG_DRV": 0.5}
 TRACK_AMPS = {"VIN": 1.6e-3, "VOUT": 5.0e-3, "VSS": 1.6e-3}
-LABELS = {"VIN": "ldo_pass", "VOUT": "ldo_pass"}
+LABELS = {"VIN": "ldo_pass", "VOUT": "ldo_pass", "VSS": "ldo_core"}
 
 # The divider and the core (M1's source and bulk, MB's source) sense VOUT on a track of their own,
 # which joins the net only at the VOUT pin of ldo_pass. The divider sits right of the pass device and
 # the core left of it, so the core's current shares only the short stub at the pin with the divider.
-SENSE = {"VOUT": placer.Sense("ldo_pass", ("ldo_core", "ldo_r1"), 2.0)}
+# The foot of the divider, R2, reaches VSS in the same way at the core's VSS pin, which carries the
+# VSS label: with R2 on the VSS track, the ground current of the core (0.13 to 1.6 mA over the load)
+# raised R2's foot by 4.0 mV from 0.1 to 5 mA at tt, and load_regulation rose to 2.5 mV at tt.
+SENSE = {"VOUT": placer.Sense("ldo_pass", ("ldo_core", "ldo_r1"), 2.0),
+         "VSS": placer.Sense("ldo_core", ("ldo_r2",), 1.0)}
 DIVIDER = ("R1", "R2")
 
 # ROWS OF THE CORE, BOTTOM TO TOP
@@ -170,6 +174,8 @@ if __name__ == "__main__":
     print("  bottom row: %s" % ", ".join("%s at %.2f" % (item.name, x) for item, x in block.array.row))
     for lane in block.array.lanes:
         print("  lane %-4s on %-9s %.2f um wide at x %.2f" % (lane.net, lane.layer, lane.width, lane.centre))
-    sense = block.tracks["VOUT" + placer.SENSE_SUFFIX]
-    print("  VOUT sense track %.2f um wide, x %.2f to %.2f at y %.2f" % (sense.width, sense.x0, sense.x1, sense.y))
+    for net in sorted(SENSE):
+        sense = block.tracks[net + placer.SENSE_SUFFIX]
+        print("  %s sense track %.2f um wide, x %.2f to %.2f at y %.2f" % (net, sense.width, sense.x0, sense.x1,
+                                                                            sense.y))
     print("  area %.0f um2" % (block.width * block.height))

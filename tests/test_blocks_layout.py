@@ -170,13 +170,17 @@ def test_supply_labels_sit_on_the_pass_pins(built_ldo, tmp_path):
         label = next(label for label in found["labels"] if label["text"] == port)
         assert label["layer"] == [30, 25]
         assert x0 < label["x"] < x1 and top - 1.0 < label["y"] < top, label
-    others = [label for label in found["labels"] if label["text"] not in ("VIN", "VOUT")]
+    x0, _, x1, top = found["instances"]["ldo_core"]
+    label = next(label for label in found["labels"] if label["text"] == "VSS")
+    assert x0 < label["x"] < x1 and top - 1.0 < label["y"] < top, label
+    others = [label for label in found["labels"] if label["text"] not in ("VIN", "VOUT", "VSS")]
     assert others and all(label["x"] < 1.0 for label in others)
 
 
-def test_sense_track_is_at_least_one_micron(built_ldo):
+@pytest.mark.parametrize("net", ["VOUT", "VSS"])
+def test_sense_track_is_at_least_one_micron(built_ldo, net):
     _, stdout = built_ldo
-    line = next(line for line in stdout.splitlines() if "VOUT sense track" in line)
+    line = next(line for line in stdout.splitlines() if f"{net} sense track" in line)
     assert float(line.split("track")[1].split()[0]) >= 1.0
 
 
