@@ -197,7 +197,7 @@ Review after the first landing
 Review after the layout landing
 -------------------------------
 
-The fourth set (U1 to U7) is the review in "Design review of the architecture", section "Review after the layout landing". U1, U2 and U5 change the circuit and its extraction, and they stay open here until the start-up and release repair and the R/C extraction land.
+The fourth set (U1 to U7) is the review in "Design review of the architecture", section "Review after the layout landing". U1 and U2 change the circuit, and they stay open here until the start-up and release repair lands. U5 is met by the R/C extraction and the sensed output.
 
 .. list-table::
    :header-rows: 1
@@ -236,9 +236,9 @@ The fourth set (U1 to U7) is the review in "Design review of the architecture", 
    * - U5
      - medium
      - Extraction without wire resistance, and the 5 mA load current on 24 squares of Metal4 before the pin.
-     - R/C extraction for every cell, and VOUT sensed at the pin by its own line.
-     - dc testbench at 5 mA and ss_hot on the R/C netlist
-     - open
+     - R/C extraction for every cell (``parasitics = "rc"``), with merge.py keeping every wire resistor; the divider and M1 reach VOUT by a sense track of their own that meets the net only at the VOUT pin of ldo_pass, on MP's drain bus.
+     - dc testbench at 5 mA on the R/C netlist, which prints mp_drain_drop_mv (2.70 mV at ss_hot), against a hand sum of MP's drain bus (2.30 mV at the typical sheet values); tests/test_merge.py for the merge of an R/C netlist; row load_regulation
+     - met, see "Regulator design notes", sections "Layout" and "Results after extraction"
    * - U6
      - high
      - Two KLayout runs at once raced on the kit's preprocessed PCell modules in /tmp, and a fault's build failed with FileNotFoundError.

@@ -237,9 +237,11 @@ The layout is drawn by KLayout Python generators in layout/, one for each cell, 
 
    The floorplan of ldo, rendered by ``make doc/ldo.png`` (layout/render.py) from build/gds/ldo.gds. Only the active, poly, well, metal and MIM layers are shown.
 
-**Floorplan.** layout/ldo.py draws ldo in two lines of blocks with a channel of horizontal Metal4 tracks between them (layout/placer.py). The lower line holds, from the left, ldo_core, ldo_pass, the six rppd blocks (RF, RF2, RB, RLS, R1, R2) and the six small MIM blocks (CF, CF2, CB, CLS, CX, C1). The upper line holds ldo_cap and the MIM blocks of CA2 (CA20 and CA21 side by side) and CC. Every net that leaves a block has one track. The eleven ports come first, in port order, and run to the left edge, where their labels sit, so each probe-break pair lies on two adjacent tracks. The other nets are packed left-edge. Pins of the lower line rise to their track on Metal3 and meet it with Via3, and pins of the upper line come down on Metal5 and meet it with Via4. A MIM block in the lower line steps from Metal5 to Metal3 just above its edge. VIN has a track 7 µm wide for 6.6 mA, VOUT 5.2 µm for 5 mA and VSS 2 µm for the 1.6 mA of full-load ground current (the .op of the schematic at tt with 5 mA of load), and the placer refuses a track or a pin's cuts that fall short of these currents.
+**Floorplan.** layout/ldo.py draws ldo as one array of MIM capacitors above one line of blocks, with a channel of horizontal Metal4 tracks between them (layout/placer.py). The array, the cell ldo_mim, is a 4 × 4 grid of cap_cmim units of 71.56 µm: CA20, CC, CL0 and CL1 in its bottom row, CA21 and CL2 to CL4 in the next, and CL5 to CL12 in the two rows above. The 13 units of CL form the cell ldo_cap, with a notch at the lower left where CA2 and CC sit. Under the grid, a fifth row holds the small MIM blocks CF, CB, CX, CF2, CLS and C1, with lanes between them for the nets that pass to the channel (VA2 and EAO on TopMetal1, VR and VSS on Metal5, the VOUT lane 5 µm wide on TopMetal1). Plates of different nets lie 2.0 µm apart, the 0.8 µm that the kit asks on Metal5 and the 1.8 µm on TopMetal1 with margin. The lower line holds, from the left, ldo_core, ldo_pass and the six rppd blocks R1, R2, RF, RF2, RB and RLS, so the divider sits next to the pass device. Every net that leaves a block has one track, and each sense track one more, 25 in all between y = 89.25 and 123.25 µm. The eleven ports come first, in port order, and run to the left edge, where their labels sit, so each probe-break pair lies on two adjacent tracks; VIN and VOUT are the exceptions with their labels on the pins of ldo_pass, and VSS with its label on the VSS pin of ldo_core, where the ground current enters the block. The other nets are packed left-edge. Pins of the lower line rise to their track on Metal3 and meet it with Via3, and pins of the array come down on Metal5 and meet it with Via4.
 
-**The core.** ldo_core holds every transistor of ldo except MP, MPS and MPS2, the eleven of the E-SSF included (named XESSF.MT and so on), in six rows of the row engine. NMOS rows carry a 2 µm VSS strap and PMOS rows a 2 µm VIN strap, and the Metal3 columns of VIN and VSS are 2 µm wide. VG_DRV (448 µA out of MT) and the Y node of the E-SSF (350 µA into MYS) get 0.5 and 0.4 µm tracks, and every other net carries less than the 0.3 mA of a 0.3 µm track.
+**Supply and sensed output.** The supply enters at the VIN pin of ldo_pass and leaves at its VOUT pin, both on MP's own buses, so the 5 mA of load never runs along the channel. The VIN track is 2 µm wide and feeds the core's 1.6 mA alone. The VOUT track, 5.2 µm wide, joins the pass device's VOUT pin to CL and carries the current of a load step into the capacitor. The divider (R1) and the core (the source and bulk of M1 and the source of MB) reach VOUT by a sense track of their own, 2.0 µm of Metal4 from x = 35.59 to 173.42 µm at y = 100.65 µm, which meets the net only through a Metal3 tab inside the VOUT pin of ldo_pass. The sense track carries the few µA of the divider and of M1, so the regulator holds VOUT at the pin, at MP's drain bus, and the drop along the output bus lies inside the loop. The placer refuses a track or a pin's cuts that fall short of the currents of layout/ldo.py, 1 mA for each µm of width and 0.1 mA for each cut.
+
+**The core.** ldo_core holds every transistor of ldo except MP, MPS and MPS2, the eleven of the E-SSF included (named XESSF.MT and so on), in six rows of the row engine. NMOS rows carry a 2 µm VSS strap and PMOS rows a 2 µm VIN strap, and the Metal3 columns of VIN and VSS are 2 µm wide. VOUT leaves the core on a 1 µm track, for the sense track that it joins. VG_DRV (448 µA out of MT) and the Y node of the E-SSF (350 µA into MYS) get 0.5 and 0.4 µm tracks, and every other net carries less than the 0.3 mA of a 0.3 µm track.
 
 ===== ====================================================================================================
 row   devices, left to right (taps left out)
@@ -259,60 +261,84 @@ The EA input pair is cut into halves placed ABBA (MEA1, MEA2, MEA2, MEA1) with a
 ========== ============================================================= ================== ==============
 cell       drawn as                                                      outline            area (signoff)
 ========== ============================================================= ================== ==============
-ldo        the floorplan above                                           529.38 × 428.99 µm 226139 µm²
-ldo_core   six rows of the row engine, 54 transistors as 60 units, and   126.24 × 88.05 µm  inside ldo
+ldo        the floorplan above                                           296.47 × 485.54 µm 143948 µm²
+ldo_mim    the 4 × 4 grid of CL, CA2 and CC, and the row of small MIMs   295.47 × 362.29 µm inside ldo
+ldo_core   six rows of the row engine, 54 transistors as 60 units, and   126.24 × 89.25 µm  inside ldo
            4 dummies
-ldo_pass   MP in four rows of 2 µm fingers, MPS and MPS2 as single       39.18 × 38.68 µm   1404 µm²
+ldo_pass   MP in four rows of 2 µm fingers, MPS and MPS2 as single       37.24 × 37.71 µm   1404 µm²
            fingers inside the third row between MP fingers, one NWell
            in a closed ntap ring on VIN, a closed ptap ring outside it
-ldo_cap    13 cmim units of 71.56 µm in a 4 × 4 grid, plates joined on   293.04 × 301.34 µm 87411 µm²
-           Metal5 and TopMetal1, PLUS and MINUS pins 5 µm wide
-ldo_essf   the row engine's two rows, ports on Metal3 columns at the     64.38 × 23.50 µm   1513 µm²
-           top edge
-ldo_ssf    as ldo_essf                                                   36.78 × 20.95 µm   771 µm²
+ldo_cap    13 cmim units of 71.56 µm in a 4 × 4 grid with a notch of     295.47 × 295.47 µm 87303 µm²
+           three units, plates joined on Metal5 and TopMetal1
+ldo_essf   the row engine's two rows, ports on Metal3 columns at the     64.38 × 24.10 µm   1552 µm²
+           top edge, VIN and VSS columns 4 µm wide
+ldo_ssf    as ldo_essf, with columns of 0.3 µm                           36.78 × 20.95 µm   771 µm²
 ========== ============================================================= ================== ==============
 
-The areas and outlines are signoff's figures and the generators' output from the runs of "Results after extraction". drc, lvs and pex pass for all five cells. ldo misses the stretch row area (0.15 mm²) with 0.226 mm². The MIM blocks alone take 0.117 mm² (0.091 mm² of MIM), and the two lines leave the space above the blocks of CA2 and CC and beside the top unit of CL empty.
+The areas are signoff's figures from the run of "Results after extraction", and the outlines the generators' output on the same tree. drc, lvs and pex pass for all five cells. ldo meets the stretch row area (0.15 mm²) with 0.144 mm², down from 0.226 mm² in the two-line floorplan of commit 0271b62. The MIM grid alone takes 0.087 mm², and the block's outline is 1.65 times the grid. The core and the pass device sit beside the array, below it, and not under it: no circuit is drawn under cap_cmim.
+
+In ldo_essf the VIN and VSS columns are 4 µm wide. At 0.3 µm the VSS column, about 10.8 Ω, was shared by the NB mirrors' sources and M6, and on the R/C extraction the buffer's output resistance came out at −10.9 Ω, so that rout_essf could not be measured. layout/ldo_essf.py says so where it widens them.
 
 In ldo_pass the farthest P+ point lies 13.09 µm from the ntap ring (LU.a, 20 µm), both rings are 1 µm of Activ under 0.84 µm of Metal1, and the device's P+ keeps 1.30 µm from the ntap ring at the sides. Each row of MP has its own Metal2 source and drain buses for its share of the 5 mA, and Metal3 trunks 5.2 µm wide carry the whole current to the VIN and VOUT pins.
 
-The resistors are drawn as straight rppd segments in series, joined on Metal1, with a ptap strip for the substrate terminal. signoff's lvs merges series resistors and does not compare resistor bodies. Each segment adds its contact heads, so the drawn resistors come out 1.1 to 1.4 % above a single body of the schematic's length (RB 198.1 kΩ against 195.5 kΩ, RLS 39.62 kΩ against 39.20 kΩ and R2 118.9 kΩ against 117.3 kΩ, from ``signoff extract`` and one ngspice .op at typical models).
+The resistors are drawn as straight rppd segments in series, joined on Metal1, with a ptap strip for the substrate terminal. signoff's lvs merges series resistors and does not compare resistor bodies. Each segment adds its contact heads, so the drawn resistors come out 1.1 to 1.4 % above a single body of the schematic's length (RB 198.1 kΩ against 195.5 kΩ, RLS 39.62 kΩ against 39.20 kΩ and R2 118.9 kΩ against 117.3 kΩ, from ``signoff extract`` and one ngspice .op at typical models, on the layout of commit 0271b62).
 
-**Extraction.** Magic extracts every finger as its own transistor, 462 in ldo. omegapole/merge.py, run by ``make``, writes them back as 59 multi-finger devices (the 57 of the schematic and the two groups of dummies): fingers of one model on the same gate, bulk and pair of source and drain nets, with equal width and length, become one device with ng set to their count and the sums of width, areas and perimeters. Every wiring capacitor is kept. signoff takes this netlist through ``extracted`` in signoff/ldo.toml, matches it against the schematic and compares its capacitance with Magic's. One run of each testbench at tt with ``signoff sim ... --samples 0`` took the times below. The figures of the two netlists agree closely at tt.
+**Extraction.** signoff extracts every cell with wire resistance as well as capacitance (``parasitics = "rc"`` in signoff/ldo.toml), with Magic's typical extraction style: 88 mΩ per square on Metal2 to Metal5, 110 mΩ on Metal1, 9 Ω for each cut of Via1 to Via4 and 17 Ω for each diffusion contact. A net comes out in pieces, NET__*, joined by wire resistors Rw. Magic extracts every finger as its own transistor, 462 in ldo, each on its own pieces. omegapole/merge.py, run by ``make``, writes them back as 78 devices in 59 groups (the 57 devices of the schematic and the two groups of dummies, some of them split): fingers of one model on the same gate, bulk and pair of source and drain nets, with equal width and length, become one device with ng set to their count and the sums of width, areas and perimeters. A merged device meets its fingers' pieces of each net through one added resistor Rlump, from a node of its own to the piece at the electrical centre of its fingers, with the value that gives the fingers' mean voltage for equal currents. Fingers whose pieces lie more than 1 Ω apart on drain or source (10 Ω on the gate, 100 Ω on the bulk) are split into separate devices. Every Rw and Cw line of the extraction is kept. tests/test_merge.py compares a small R/C netlist and its merged form in ngspice, dc and ac within 0.1 %. On the two-line floorplan the merged and the unmerged R/C netlists gave load_reg_mv 15.385 against 15.378 mV, pm_light 74.44° against 74.39° and undershoot 310.43 against 310.45 mV at tt. signoff takes the merged netlist through ``extracted`` in signoff/ldo.toml, matches it against the schematic and compares its capacitance with Magic's.
 
-============ ================ =============== ========= =================================================
-testbench    every finger     merged          schematic figures, every finger against merged
-============ ================ =============== ========= =================================================
-dc           26 s             7 s             3.2 s     load_reg_mv 0.979 against 0.991, vout_v equal to 0.1 mV
-loop         110 s            23 s            11.2 s    pm_essf_heavy_deg 80.52 against 80.28, pm_light_deg 73.50 against 73.54
-psr          8 s              4 s             1.9 s     psr_10k_db −68.58 against −68.56
-iq           9 s              5 s             1.8 s     iq_ua 129.05 against 129.02
-noise        9 s              4 s             1.8 s     vn_uvrms 66.92 against 66.93
-load_step    187 s            27 s            18.8 s    undershoot_mv 314.97 against 314.80
-line_step    not run          9 s             4.6 s
-startup      not run          16 s            11.6 s
-============ ================ =============== ========= =================================================
+The benches run on the R/C netlist with ngspice's KLU solver (the noise testbench keeps the default one, which noise analysis needs), with a nodeset at every node from the sizing report's typical operating point at the bench's load and a reset before every analysis, and with the partial-pivoting threshold pivrel lowered from 1e-3 to 1e-6. With the defaults, the operating point failed in 3 of the 40 samples of the dc testbench and in 2 of the loop testbench: Newton from the eleven nodesets of the schematic never converged, and the source stepping that followed stopped on a singular matrix at a piece of VRR or EAD. With pivrel at 1e-6 the dc testbench passed in all 40 samples, and with the nodesets of every node the loop testbench as well (``signoff sim ... --samples 40``), in 3.5 minutes against 6.8 before. One run of each testbench at tt with ``signoff sim ... --corner tt --samples 0 -j 1``, all eight testbenches at once on one core each, took the times below, with signoff's own set-up included, on the tree of the run of "Results after extraction". The every-finger runs take signoff's own extraction of ldo through ``-D merged=``. The figures of the two netlists agree closely.
 
-Both sets of runs were made on the layout before the dummies were added, and the schematic times are those of "Results on the schematic". line_step and startup were not run on every finger.
+============ ============ ======== ====== ======================================================================
+testbench    every finger merged   ratio  figures at tt, every finger against merged
+============ ============ ======== ====== ======================================================================
+dc           21.2 s       8.6 s    2.5    load_reg_mv 1.262 against 1.268, mp_drain_drop_mv 2.698 against 2.698
+loop         65.9 s       27.5 s   2.4    pm_light_deg 75.50 against 75.56, pm_essf_heavy_deg 80.50 against 80.22
+psr          11.8 s       4.8 s    2.5    psr_10k_db −59.83 against −59.82 (the worse load)
+iq           11.3 s       4.2 s    2.7    iq_ua 129.06 against 129.04
+noise        13.1 s       6.3 s    2.1    vn_uvrms 66.92 against 66.93 (the worse load)
+load_step    246.6 s      67.3 s   3.7    undershoot_mv 313.25 against 313.40
+line_step    67.4 s       21.1 s   3.2    dev_mv 8.994 against 8.993
+startup      116.9 s      40.6 s   2.9    vout_peak_v 1.7799 against 1.7796
+============ ============ ======== ====== ======================================================================
 
-**Wiring capacitance.** omegapole/wiring.py sums the Cw capacitors of Magic's extraction of ldo for each net that the loop model reads and writes the totals into sizing/ldo_wiring.toml, which says that it is generated and by which command. Magic writes the internal nets in lower case and the E-SSF's Y as xessf_y. ``omegapole size`` reads the table when it exists and names it in sizing/ldo.json (wiring), and the loop model adds each net's total to VSS. ``make test`` measures the fresh extraction and fails when a net lies more than 5 % or 2 fF (whichever is larger) from the table, or when a net that the model reads has no entry, so the table is written again, and the block sized again, whenever the layout moves a net. The largest parts of the critical nets below come from ``python -m omegapole.netcap --ignore-case build/extracted/ldo.spice NET ...``. The VSS share includes the substrate.
+The spec check of that run, 40 samples and five corners on 8 cores, took 988 s, and the faults 561 s. Before the nodesets of every node and the pivoting threshold, the loop testbench took 6.8 minutes for its 40 samples, and with them 3.5 minutes, because Newton now converges from the nodesets in most runs instead of stepping the sources.
 
-======= =========================================
-net     largest parts
-======= =========================================
-VOUT    VSS 194.4, VIN 59.6, VG 41.6 fF
-VG      VIN 54.7, VOUT 41.6, VSS 21.1 fF
-VG_DRV  VIN 13.3, XESSF.Y 9.3, VG 8.6 fF
-X       VSS 26.1, VMIR 12.3, X_DRV 10.5 fF
-X_DRV   XESSF.Y 12.5, X 10.5, VG 9.7 fF
-VMIR    VA2 36.6, VSS 24.9, VSET 15.1 fF
-EA_DRV  X 8.0, VMIR 8.0, VSS 6.0 fF
-EAO     VSS 43.2, VBD 14.8, VBUF 6.2 fF
-VA2     VMIR 36.6, VSS 27.4, NBF 22.7 fF
-VR      VSS 100.5, VBUF 21.2, VA2 17.8 fF
-VLS     VSS 23.2, SNS2 10.8, NBIAS 9.4 fF
-FB      VBF 17.1, VR 14.9, VSS 10.4 fF
-======= =========================================
+**Bus resistance from MP to the VOUT pin.** The dc testbench writes every node at 5 mA of load, and benches/dc_post.py reads MP's drain pieces from the netlist and prints mp_drain_drop_mv, the finger-weighted mean of MP's drain voltage above the VOUT pin. The hand sum below follows the current from the drain fingers to the pin in ldo_pass: 16 drain strips a row, 78 µA each, through about 12 diffusion contacts and 3 Via1 cuts a strip, along the row's Metal2 drain bus (1.24 to 1.28 µm wide, x = 5.40 to 33.78 µm) to the Metal3 trunk (5.2 µm wide, x = 22.09 to 27.29 µm), down 33, 22, 22 and 22 Via2 cuts in the four rows, and up the trunk to the pin at y = 38.18 µm, the row buses joining it at y = 7.12, 14.17, 21.28 and 29.71 µm. A bus fed evenly along its length gives its sources a mean drop of a third of its resistance times its current. Each figure is the mean over the fingers.
+
+===================== =========================================== =============== =================
+part                  resistance, typical style                   typical, mV     high-R style, mV
+===================== =========================================== =============== =================
+diffusion contacts    12 × 17 Ω in parallel, a strip              0.11            0.14
+Via1                  3 × 9 Ω in parallel, a strip                0.23            0.52
+Metal2 drain bus      0.071 Ω/µm, 16.7 µm left and 6.5 µm right   0.18            0.21
+                      of the trunk
+Via2                  33 or 22 × 9 Ω in parallel, 1.25 mA a row   0.47            1.04
+Metal3 trunk          0.017 Ω/µm, 5 mA to 1.25 mA in four steps   1.31            1.53
+sum                                                               2.30            3.44
+dc testbench          mp_drain_drop_mv at 5 mA, ss_hot            2.70
+===================== =========================================== =============== =================
+
+The typical column takes Magic's typical extraction style, which signoff uses at every corner, so the testbench prints the same drop at all five corners; the high-R column takes the style's high-resistance corner (103 mΩ per square, 20 Ω a cut, 22 Ω a contact), which no run here extracts. The testbench reads 17 % above the hand sum, which leaves out the Metal1 of each strip and the stub from the trunk to the pin's label. The drop lies inside the loop: the divider and M1 see VOUT at the pin by the sense track, so the regulator holds the pin, and MP's drain sits 2.7 mV higher at 5 mA. Scaled to the high-resistance style, about 4.0 mV, it costs MP 1.3 mV more of VDS and nothing of load_regulation.
+
+**Ground of the divider.** The divider's foot R2 reaches VSS in the same way, by a sense track of its own (1 µm of Metal4 from x = 64.72 to 196.82 µm at y = 109.75 µm) that meets the net only at the core's VSS pin, where the VSS label sits. On commit 34a3888 R2's foot sat on the shared VSS track, and the core's ground current, 0.13 mA at 0.1 mA of load and 1.57 mA at 5 mA (tt), raised it by 4.0 mV from the light to the full load (an .op at both loads at tt on the extracted netlist). ``signoff run`` on that tree gave load_regulation 2.10 to 2.73 mV at the corners and up to 3.00 mV in the samples. With the sense track it is 1.16 to 1.56 mV at the corners and at most 1.69 mV in the samples ("Results after extraction"), near the 1.23 mV of the C-only extraction, and R2's foot moves by 0.013 mV from the light to the full load (the same .op on the tree of that run). VOUT now comes out 1.27 mV higher at 5 mA than at 0.1 mA at tt.
+
+**Wiring capacitance.** omegapole/wiring.py sums the Cw capacitors of Magic's extraction of ldo for each net that the loop model reads and writes the totals into sizing/ldo_wiring.toml, which says that it is generated and by which command. Magic writes the internal nets in lower case and the E-SSF's Y as xessf_y. ``omegapole size`` reads the table when it exists and names it in sizing/ldo.json (wiring), and the loop model adds each net's total to VSS. ``make test`` measures the fresh extraction and fails when a net lies more than 5 % or 2 fF (whichever is larger) from the table, or when a net that the model reads has no entry, so the table is written again, and the block sized again, whenever the layout moves a net. The totals and largest parts of the critical nets below come from ``python -m omegapole.netcap --ignore-case --pieces build/extracted/ldo.spice NET ...`` on the tree of the run of "Results after extraction", where each net counts its pieces NET__* of the R/C extraction and the capacitance between two pieces of one net is left out. The VSS share includes the substrate.
+
+======= ========= =========================================
+net     total     largest parts
+======= ========= =========================================
+VOUT    439.6 fF  VSS 226.7, VIN 60.6, VG 42.3 fF
+VG      157.7 fF  VIN 54.8, VOUT 42.3, VSS 20.9 fF
+VG_DRV  64.1 fF   VIN 12.7, XESSF.Y 9.9, VG 8.6 fF
+X       42.1 fF   VSS 13.3, X_DRV 10.3, EA_DRV 8.0 fF
+X_DRV   54.0 fF   XESSF.Y 12.5, X 10.3, VG 9.7 fF
+VMIR    91.1 fF   VSS 21.0, VSET 15.6, VOUT 12.6 fF
+EA_DRV  33.7 fF   X 8.0, VMIR 8.0, VSS 5.2 fF
+EAO     62.2 fF   VSS 21.1, VOUT 11.4, VBD 6.1 fF
+VA2     86.5 fF   VSS 23.1, VR 20.7, VOUT 11.4 fF
+VR      179.8 fF  VSS 120.3, VA2 20.7, VIN 15.0 fF
+VLS     78.6 fF   VSS 30.7, NBIAS 11.8, VG_DRV 6.6 fF
+FB      42.7 fF   VBF 11.1, VSS 10.9, VBD 8.2 fF
+======= ========= =========================================
 
 X was compared with a hand calculation on the layout before the dummies were added, where Magic gave 66.84 fF. Its Metal4 track (484.3 × 0.5 µm), the two Metal3 risers, the Metal5 pin and the part of the MIM's top plate outside the MIM, with the area, perimeter and sidewall values of the kit's Magic technology file, give 55.7 fF with the fringe of every edge that faces a track within 8 µm left out and 78.2 fF with all of it kept. The coupling to the neighbouring tracks came out within 2 to 8 % of Magic's (X_DRV 9.54 against 10.47 fF, EA_DRV 7.60 against 7.71 fF, VMIR 11.38 against 12.36 fF).
 
@@ -323,7 +349,7 @@ The loop model after extraction
 
 Two results of the flow now return into sizing. ``omegapole size`` measures every rppd and cap_cmim of the block with the kit's own models at each corner's res and cap sections and temperature, one ngspice AC run a corner (omegapole/ldo/passives.py), and writes the values into sizing/ldo.json (passives). The loop model takes them in place of the drawn values. CL comes out at 100.0 pF at tt, 110.0 pF at the ss corners (cap_wcs) and 90.0 pF at the ff corners (cap_bcs), and every value stands in sizing/ldo.json. tests/test_passives.py compares the measured values with the model cards at typ, wcs and bcs within 0.1 %. The wiring table of section "Layout" is the second path.
 
-The output-pole-dominant crossovers of the model moved as below. The testbench figures are those of "Results after extraction", and the earlier model took every passive as drawn and no wiring. The corner passives move the crossovers by 1/1.1 at ss and 1/0.9 at ff, and the 380 fF of VOUT's wiring lowers them by 0.35 % at every corner.
+The output-pole-dominant crossovers of the model moved as below. The table was made on the two-line floorplan with the C-only extraction, from the run of commit 0271b62: its testbench figures are that run's, and the earlier model took every passive as drawn and no wiring. The rows ugf_light_model and ugf_heavy_model of the present layout are in "Results after extraction". The corner passives move the crossovers by 1/1.1 at ss and 1/0.9 at ff, and the 380 fF of VOUT's wiring lowers them by 0.35 % at every corner.
 
 ======= ============= =============== ============== ============= =============== ==============
 corner  0.1 mA bench  model, earlier  model, now     5 mA bench    model, earlier  model, now
@@ -342,39 +368,39 @@ The nodal model moves further. At tt its pm_light falls from 74.7° to 68.0° wi
 Results after extraction
 ------------------------
 
-The figures below come from ``signoff run signoff/ldo.toml`` (signoff 1.6c) of 2026-12-24 on the tree of commit 0271b62, at the five corners and in 40 mismatch samples at tt. Every row of ldo is judged on the extracted netlist with its fingers merged (section "Layout"). drc, lvs, pex, lock and the four faults passed, and the spec check took 361 s and the faults 327 s on 8 cores. The run failed only on the pending row of ugf_light_model, under which nothing failed any more, and that row has been dropped since. The figures of every other row equal those of the run on commit 62a062b, because the circuit did not change. As in "Results on the schematic", a row with samples is run in the samples only and its ROW_corners row gives the five corners. Margin is the distance to the nearer limit, over samples and corners.
+The figures below come from ``signoff run signoff/ldo.toml`` (signoff 1.6c) of 2026-12-25 on the tree of commit e988bd4, at the five corners and in 40 mismatch samples at tt. Every row of ldo is judged on the R/C extraction with its fingers merged (section "Layout"). drc, lvs, pex, lock and the four faults passed, and the spec check took 988 s and the faults 561 s on 8 cores; the verdict was SIGNOFF OPEN, with only the rows of signoff/pending failing. As in "Results on the schematic", a row with samples is run in the samples only and its ROW_corners row gives the five corners. Margin is the distance to the nearer limit, over samples and corners. The last column gives the figure of the run on commit 0271b62, on the two-line floorplan with the C-only extraction, worst in the samples and at the corners.
 
-======================== =============== ========================= ========================= ========= ======
-row                      limit           worst in 40 samples (tt)  worst at the five corners margin    status
-======================== =============== ========================= ========================= ========= ======
-vout                     1.164..1.236 V  1.2190 V (sample 1)       1.2071 V (ss_cold)        17.0 mV   met
-load_regulation          ≤ 15 mV         1.348 mV (sample 10)      1.231 mV (ss_cold)        13.7 mV   met
-pm_light                 ≥ 45°           63.9° (sample 38)         70.0° (ff_cold)           18.9°     met
-pm_heavy                 ≥ 45°           73.7° (sample 38)         72.4° (ff_hot)            27.4°     met
-pm_ea_light              ≥ 45°           85.3° (sample 9)          85.5° (ff_cold)           40.3°     met
-pm_ea_heavy              ≥ 45°           86.8° (sample 7)          86.9° (ff_cold)           41.8°     met
-pm_essf_light            ≥ 45°           75.4° (sample 27)         77.3° (ff_hot)            30.4°     met
-pm_essf_heavy            ≥ 45°           79.3° (sample 27)         79.2° (ff_cold)           34.2°     met
-psr_10k                  ≤ −35 dB        −59.4 dB (sample 6)       −58.0 dB (ss_hot)         23.0 dB   met
-iq                       ≤ 150 µA        143.3 µA (sample 35)      137.1 µA (ff_cold)        6.7 µA    met
-ugf_light_model          ≤ 30 %                                    18.3 % (ss_cold)          11.7 %    met
-ugf_heavy_model          ≤ 30 %                                    11.6 % (ff_cold)          18.4 %    met
-startup                  1.164..1.236 V  1.2190 V (sample 1)       1.2071 V (ss_cold)        17.0 mV   met
-startup_peak             ≤ 1.32 V        1.830 V (sample 19)       1.964 V (ss_cold)         −644 mV   missed
-undershoot               ≤ 60 mV         339.5 mV (sample 16)      360.2 mV (ff_hot)         −300 mV   missed
-overshoot                ≤ 60 mV                                   1756 mV (ss_hot)          −1696 mV  missed (stretch)
-psr_worst                ≤ −15 dB                                  −10.9 dB (ss_hot)         −4.1 dB   missed (stretch)
-rout_essf                ≤ 30 %                                    13.9 % (ff_hot)           16.1 %    met
-rout_ssf                 ≤ 30 %                                    3.8 % (ff_hot)            26.2 %    met
-area                     ≤ 0.15 mm²                                0.226 mm²                 −0.076    missed (stretch)
-line_step                none                                      13.0 mV (ss_hot)                    stretch
-noise                    none                                      78.8 µVrms (ss_hot)                 stretch
-ground_current_full_load none                                      1592 µA (ff_cold)                   stretch
-response_time            none                                      9.88 ns (ff_hot)                    stretch
-figure_of_merit          none                                      265 ps (ff_hot)                     stretch
-======================== =============== ========================= ========================= ========= ======
+======================== =============== ========================= ========================= ========= ================== =======================
+row                      limit           worst in 40 samples (tt)  worst at the five corners margin    status             commit 0271b62
+======================== =============== ========================= ========================= ========= ================== =======================
+vout                     1.164..1.236 V  1.2197 V (sample 10)      1.2074 V (ss_cold)        16.3 mV   met                1.2190 V, 1.2071 V
+load_regulation          ≤ 15 mV         1.685 mV (sample 40)      1.563 mV (ss_cold)        13.3 mV   met                1.348 mV, 1.231 mV
+pm_light                 ≥ 45°           64.1° (sample 2)          72.0° (ff_cold)           19.1°     met                63.9°, 70.0°
+pm_heavy                 ≥ 45°           73.9° (sample 34)         70.7° (ff_cold)           25.7°     met                73.7°, 72.4°
+pm_ea_light              ≥ 45°           85.3° (sample 2)          85.6° (ff_cold)           40.3°     met                85.3°, 85.5°
+pm_ea_heavy              ≥ 45°           86.8° (sample 34)         87.0° (ff_cold)           41.8°     met                86.8°, 86.9°
+pm_essf_light            ≥ 45°           74.3° (sample 30)         76.7° (ff_hot)            29.3°     met                75.4°, 77.3°
+pm_essf_heavy            ≥ 45°           79.2° (sample 34)         78.8° (ff_cold)           33.8°     met                79.3°, 79.2°
+psr_10k                  ≤ −35 dB        −58.5 dB (sample 21)      −57.2 dB (ss_hot)         22.2 dB   met                −59.4 dB, −58.0 dB
+iq                       ≤ 150 µA        145.7 µA (sample 32)      137.1 µA (ff_cold)        4.3 µA    met                143.3 µA, 137.1 µA
+ugf_light_model          ≤ 30 %                                    13.5 % (ss_cold)          16.5 %    met                18.3 %
+ugf_heavy_model          ≤ 30 %                                    25.6 % (ff_cold)          4.4 %     met                11.6 %
+startup                  1.164..1.236 V  1.2197 V (sample 10)      1.2074 V (ss_cold)        16.3 mV   met                1.2190 V, 1.2071 V
+startup_peak             ≤ 1.32 V        1.838 V (sample 2)        1.960 V (ss_cold)         −640 mV   missed (pending)   1.830 V, 1.964 V
+undershoot               ≤ 60 mV         339.0 mV (sample 21)      359.6 mV (ff_hot)         −300 mV   missed (pending)   339.5 mV, 360.2 mV
+overshoot                ≤ 60 mV                                   1754 mV (ss_hot)          −1694 mV  missed (stretch)   1756 mV
+psr_worst                ≤ −15 dB                                  −12.4 dB (ss_hot)         −2.6 dB   missed (stretch)   −10.9 dB
+rout_essf                ≤ 30 %                                    16.1 % (ff_hot)           13.9 %    met                13.9 %
+rout_ssf                 ≤ 30 %                                    1.1 % (ss_hot)            28.9 %    met                3.8 %
+area                     ≤ 0.15 mm²                                0.144 mm²                 0.006     met (stretch)      0.226 mm²
+line_step                none                                      12.2 mV (ss_hot)                    stretch            13.0 mV
+noise                    none                                      78.8 µVrms (ss_hot)                 stretch            78.8 µVrms
+ground_current_full_load none                                      1602 µA (ff_cold)                   stretch            1592 µA
+response_time            none                                      9.87 ns (ff_hot)                    stretch            9.88 ns
+figure_of_merit          none                                      264 ps (ff_hot)                     stretch            265 ps
+======================== =============== ========================= ========================= ========= ================== =======================
 
-The start-up testbench now gives a value in all 40 samples, and the row startup is met. The lowest VOUT in the samples is 1.1819 V (sample 23), 17.9 mV above the lower limit. ugf_light_model is met since the model takes the corner's passives (section "The loop model after extraction"). The rows undershoot and startup_peak stay on signoff/pending with these figures. The worst sample of pm_light fell from 69.2° on the schematic to 63.9°. The samples draw their mismatch for each device of the netlist, so a sample of the extracted netlist is not the sample of the same number on the schematic.
+The rows startup_peak and undershoot stay on signoff/pending with these figures, and the stretch rows rout_essf_heavy (99.95 % at ss_cold) and rout_ssf_heavy (107.0 % at ss_hot) stay missed as in section "Buffers as sized". Against the run of commit 0271b62, load_regulation, pm_heavy at ff_cold (1.7°), pm_essf_light, pm_essf_heavy at ff_cold, psr_10k (0.8 to 0.9 dB), iq in the samples (2.4 µA), ugf_heavy_model, startup_peak in the samples, rout_essf and ground_current_full_load came out worse, and every other row the same or better. These rows were not brought back to their earlier figures here. Two causes are known and were not separated. The R/C extraction adds the wire resistance that the C-only one left out, and the figures of the C-only extraction are therefore not the layout's. The samples draw their mismatch for each device of the netlist, and the merge now leaves 78 devices where the schematic has 57, so sample 32 of this run is not sample 32 of the earlier one, and the worst sample of iq and pm_essf_light moves with the draw. The corner figures carry no draw: pm_heavy at ff_cold fell from 72.4° to 70.7°, psr_10k at ss_hot from −58.0 to −57.2 dB, and rout_essf at ff_hot rose from 13.9 to 16.1 %, on the R/C extraction of ldo_essf with its wider VSS column. The start-up testbench gives a value in all 40 samples, and the lowest VOUT in the samples is 1.1911 V (sample 20), 27.1 mV above the lower limit.
 
 Results on the schematic
 ------------------------

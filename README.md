@@ -13,7 +13,7 @@ make          # Python environment, gm/ID tables, sizing, netlists, layouts and 
 make test     # pytest, including the layout generators
 ```
 
-The first `make` creates the virtual environment build/venv with `python3 -m venv`, installs the packages listed in pyproject.toml into it and puts the repository on its path. The environment is made once and reused, and it is refreshed only when pyproject.toml changes. `make` then builds the gm/ID tables, sizes the cells and writes their netlists, benches and layouts. Last, it has `signoff extract` extract the regulator ldo with Magic, with wire resistance as well as capacitance (`parasitics = "rc"` in signoff/ldo.toml), and merges the parallel fingers of that netlist back into multi-finger devices (omegapole/merge.py, into build/merged/ldo.spice). Every wire resistor stays, and each merged device meets its fingers' pieces of a net through one added resistor. The regulator's testbenches run on this netlist, because with every finger as its own device they take three to seven times longer. They use ngspice's KLU solver, except the noise testbench, which KLU does not serve. `make test` brings the tables, layouts and extraction up to date and runs pytest in the same environment, which also checks the committed wiring table sizing/ldo_wiring.toml against the fresh extraction. The loop model reads the wiring capacitance of that table, so when a change of the layout moves a net by more than 5 % or 2 fF, the check fails until the table is written again with `build/venv/bin/python -m omegapole.wiring write build/extracted/ldo.spice sizing/ldo_wiring.toml` and the block is sized again. Every KLayout run gets a temporary folder of its own under build/tmp, because the kit's PCell library writes its modules there under fixed names. `make PYTHON=...` uses another interpreter and skips the environment, and `make JOBS=3` runs at most three ngspice processes at a time (the default is one per core). `build/venv/bin/python -m omegapole.netcap build/extracted/ldo.spice NET ... --pieces` sums the wiring capacitance of nets of an extraction, each with its pieces NET__*. `make doc/ldo.png` renders the floorplan picture of the design notes from build/gds/ldo.gds. `make benchmark` times the loop model's sweep of the three loops against the ngspice loop testbench at every corner and prints the ratio of the two times and their largest disagreement; it is not part of the tests.
+The first `make` creates the virtual environment build/venv with `python3 -m venv`, installs the packages listed in pyproject.toml into it and puts the repository on its path. The environment is made once and reused, and it is refreshed only when pyproject.toml changes. `make` then builds the gm/ID tables, sizes the cells and writes their netlists, benches and layouts. Last, it has `signoff extract` extract the regulator ldo with Magic, with wire resistance as well as capacitance (`parasitics = "rc"` in signoff/ldo.toml), and merges the parallel fingers of that netlist back into multi-finger devices (omegapole/merge.py, into build/merged/ldo.spice). Every wire resistor stays, and each merged device meets its fingers' pieces of a net through one added resistor. The regulator's testbenches run on this netlist, because with every finger as its own device they take 2.1 to 3.7 times longer (doc/ldo.rst, section "Layout"). They use ngspice's KLU solver, except the noise testbench, which KLU does not serve. Every testbench but the start-up one sets a nodeset at each node from the sizing report's typical operating point at its load, resets the circuit before each analysis, and lowers ngspice's partial-pivoting threshold (pivrel) to 1e-6, because with ngspice's defaults the operating point of the R/C extraction failed in some mismatch samples. `make test` brings the tables, layouts and extraction up to date and runs pytest in the same environment, which also checks the committed wiring table sizing/ldo_wiring.toml against the fresh extraction. The loop model reads the wiring capacitance of that table, so when a change of the layout moves a net by more than 5 % or 2 fF, the check fails until the table is written again with `build/venv/bin/python -m omegapole.wiring write build/extracted/ldo.spice sizing/ldo_wiring.toml` and the block is sized again. Every KLayout run gets a temporary folder of its own under build/tmp, because the kit's PCell library writes its modules there under fixed names. `make PYTHON=...` uses another interpreter and skips the environment, and `make JOBS=3` runs at most three ngspice processes at a time (the default is one per core). `build/venv/bin/python -m omegapole.netcap build/extracted/ldo.spice NET ... --pieces` sums the wiring capacitance of nets of an extraction, each with its pieces NET__*. `make doc/ldo.png` renders the floorplan picture of the design notes from build/gds/ldo.gds. `make benchmark` times the loop model's sweep of the three loops against the ngspice loop testbench at every corner and prints the ratio of the two times and their largest disagreement; it is not part of the tests.
 
 The rest comes with the machine: Python 3.11 or newer with venv, ngspice 45 with OSDI, KLayout, Magic and Netgen, the ihp-sg13g2 kit under $PDK_ROOT (default /opt/pdk), and `signoff`, the sign-off command. Every Python package that the project imports (numpy, scipy, klayout for our own layout checks, and pytest) is served by PyPI, so no substitute is used. `.ci/run` runs the two commands above, fails if the sizing reports, netlists or benches differ from the committed ones (the reports carry every float at six significant digits, rounded in omegapole/report.py, so that the last bits of a host's floating point never reach them), and then runs `signoff run signoff/ldo.toml`.
 
