@@ -10,8 +10,23 @@ sys.path.insert(0, str(Path(__file__).parent.parent / "benches"))
 import dc_post  # noqa: E402
 from dc_post import PostError, drain_drop_mv, pass_drains, read_raw  # noqa: E402
 
+from omegapole import spice as simulator  # noqa: E402
+
 CASES = Path(__file__).parent / "cases" / "dc_post"
 SCRIPT = Path(__file__).parent.parent / "benches" / "dc_post.py"
+
+
+RAW_FILES = ("pieces.raw", "sweep.raw")
+
+
+@pytest.fixture(scope="module")
+def raw(tmp_path_factory):
+    """The raw files that tests/cases/dc_post/make_raw.sp writes, made by ngspice for this run, by name."""
+    folder = tmp_path_factory.mktemp("dc_post_raw")
+    shutil.copy(CASES / "make_raw.sp", folder)
+    done = subprocess.run([simulator.ngspice(), "-b", "make_raw.sp"], cwd=folder, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return {name: (folder / name).read_text() for name in RAW_FILES}
 
 
 def text(name):
@@ -53,16 +68,16 @@ def test_a_garbled_finger_count_fails():
 
 
 # DROP
-def test_drop_is_the_finger_weighted_mean_above_the_pin():
-    drop = drain_drop_mv(pass_drains(text("pieces.spice")), read_raw(text("pieces.raw")))
+def test_drop_is_the_finger_weighted_mean_above_the_pin(raw):
+    drop = drain_drop_mv(pass_drains(text("pieces.spice")), read_raw(raw["pieces.raw"]))
     assert drop == pytest.approx((50 * 2.0 + 75 * 5.0) / 125, rel=1e-9)
 
 
-def test_drop_does_not_depend_on_the_order_of_the_devices():
+def test_drop_does_not_depend_on_the_order_of_the_devices(raw):
     lines = text("pieces.spice").splitlines()
     turned = "\n".join(lines[:2] + [lines[3], lines[2]] + lines[4:])
-    first = drain_drop_mv(pass_drains(text("pieces.spice")), read_raw(text("pieces.raw")))
-    second = drain_drop_mv(pass_drains(turned), read_raw(text("pieces.raw")))
+    first = drain_drop_mv(pass_drains(text("pieces.spice")), read_raw(raw["pieces.raw"]))
+    second = drain_drop_mv(pass_drains(turned), read_raw(raw["pieces.raw"]))
     assert first == pytest.approx(second, rel=1e-12) and first == pytest.approx(3.8, rel=1e-9)
 
 
@@ -71,23 +86,23 @@ def test_schematic_drop_is_zero():
     assert drain_drop_mv(pass_drains(text("schematic.spice")), values) == 0.0
 
 
-def test_a_missing_node_fails():
-    values = read_raw(text("pieces.raw"))
+def test_a_missing_node_fails(raw):
+    values = read_raw(raw["pieces.raw"])
     del values["v(xdut.vout__label2xt86)"]
     with pytest.raises(PostError, match="no voltage"):
         drain_drop_mv(pass_drains(text("pieces.spice")), values)
 
 
-def test_a_sweep_raw_file_fails():
+def test_a_sweep_raw_file_fails(raw):
     with pytest.raises(PostError, match="one point"):
-        read_raw(text("sweep.raw"))
+        read_raw(raw["sweep.raw"])
 
 
 @pytest.mark.parametrize("old, new", [("1.205000000000000e+00", "1.2O5000000000000e+00"),
                                       ("\t9\tv(xdut.vout__label2xt86)\tvoltage\n", "")])
-def test_a_garbled_raw_file_fails(old, new):
-    garbled = text("pieces.raw").replace(old, new)
-    assert garbled != text("pieces.raw")
+def test_a_garbled_raw_file_fails(old, new, raw):
+    garbled = raw["pieces.raw"].replace(old, new)
+    assert garbled != raw["pieces.raw"]
     with pytest.raises(PostError, match="not a number"):
         read_raw(garbled)
 
@@ -98,9 +113,9 @@ def run(folder):
     return subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True, env=environment)
 
 
-def test_command_prints_the_drop(tmp_path):
+def test_command_prints_the_drop(tmp_path, raw):
     shutil.copy(CASES / "pieces.spice", tmp_path / dc_post.NETLIST)
-    shutil.copy(CASES / "pieces.raw", tmp_path / dc_post.RAW)
+    (tmp_path / dc_post.RAW).write_text(raw["pieces.raw"])
     done = run(tmp_path)
     assert done.returncode == 0, done.stderr
     assert done.stdout == "mp_drain_drop_mv = 3.8000\n"

@@ -1,4 +1,4 @@
-* written by ngspice from tests/cases/dc_post/make_raw.sp: the drain pieces of MP 2 mV and 5 mV above VOUT
+* MP's drain pieces 2 mV and 5 mV above VOUT, for the raw files that tests/test_dc_post.py reads
 .subckt ldo VIN VSS VOUT VG
 V85 VOUT__label2xt85 VOUT 0.002
 V86 VOUT__label2xt86 VOUT 0.005
@@ -9,7 +9,7 @@ VIN vin 0 3.3
 VOUT vout 0 1.2
 VG vg 0 2.6
 XDUT vin 0 vout vg ldo
-* run from tests/cases/dc_post: ngspice -b make_raw.sp
+* tests/test_dc_post.py runs this deck with ngspice in a folder of its own and reads the two raw files
 .control
 op
 set filetype=ascii
