@@ -216,8 +216,10 @@ alterparam ns_x_drv = 0.7507
 alterparam ns_yr = 0.55738
 reset
 alter iload dc = 0.0001
-alter vin dc = 3.0
-op
+let vin_v = @vin[dc]
+dc vin $&vin_v 3 -0.1
+let vout_low = mean(v(vout) * (v(vin) lt 3.05)) * length(v(vout))
+set line_low = $curplot
 alterparam ns_ead = 0.73692
 alterparam ns_eao = 0.45845
 alterparam ns_eat = 1.3499
@@ -252,9 +254,10 @@ alterparam ns_x_drv = 0.7507
 alterparam ns_yr = 0.55738
 reset
 alter iload dc = 0.0001
-alter vin dc = 3.6
-op
-let line_reg_mv = abs(op6.v(vout) - op5.v(vout)) * 1000
+let vin_v = @vin[dc]
+dc vin $&vin_v 3.6 0.1
+let vout_high = mean(v(vout) * (v(vin) gt 3.55)) * length(v(vout))
+let line_reg_mv = abs(vout_high - {$line_low}.vout_low) * 1000
 print line_reg_mv
 .endc
 .end

@@ -278,13 +278,36 @@ def test_every_analysis_runs_after_the_nodesets_of_its_load_and_a_reset(name):
     lines = _ldo_deck(name).splitlines()
     parameters = {word.split("=")[0] for word in next(line for line in lines if line.startswith(".param ns_")).split()[1:]}
     for index, line in enumerate(lines):
-        if line.split()[:1] and line.split()[0] in ("op", "ac", "noise", "tran"):
+        if line.split()[:1] and line.split()[0] in ("op", "ac", "noise", "tran", "dc"):
             reset = max(number for number in range(index) if lines[number] == "reset")
             assert lines[reset + 1].startswith("alter iload dc = ")
             load = float(lines[reset + 1].split()[-1])
             moved = [line for line in lines[:reset] if line.startswith("alterparam ")][-len(parameters):]
             assert {line.split()[1] for line in moved} == parameters
             assert moved == bench._nodesets_at(_sizing("ldo"), load)
+
+
+# A stand-in whose VOUT is a third of VIN behind 1 kOhm, so that the line figure is 200 mV at every vdd
+LINE_STAND_IN = """.subckt ldo vin vss vout vref ibias vg_drv vg x_drv x ea_drv vmir
+RTOP vin vout 2k
+RBOT vout vss 1k
+RB ibias vss 100k
+{nodesets}
+.ends"""
+
+
+@pytest.mark.parametrize("vdd", [3.0, 3.3, 3.6])
+def test_dc_bench_line_figure_on_a_stand_in_at_every_corner_supply(tmp_path, vdd):
+    lines = _ldo_deck("dc").splitlines()
+    nodes = re.findall(r"v\(xdut\.(\w+)\)", "".join(line for line in lines if line.startswith(".nodeset")))
+    cell = LINE_STAND_IN.format(nodesets="\n".join(f"RN{node} {node} vss 1k" for node in nodes))
+    (tmp_path / "deck.sp").write_text("\n".join([lines[0], f".param vdd={vdd:g}", cell, *lines[1:]]))
+    done = subprocess.run([simulator.ngspice(), "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert not re.search(r"(?im)^\s*error", done.stdout + done.stderr)
+    found = re.findall(r"(?m)^line_reg_mv\s*=\s*(\S+)", done.stdout)
+    # (3.6 - 3.0) / 3, with the 0.1 mA load the same at both ends
+    assert len(found) == 1 and float(found[0]) == pytest.approx(200.0, rel=1e-6)
 
 
 # REGULATOR LOOP BENCH

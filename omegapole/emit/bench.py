@@ -118,6 +118,7 @@ LOAD_MAX_STEP_S = 1e-9           # at 3 ns and above ngspice stops on a time ste
 LINE_EDGE_S = 1e-6
 LINE_MAX_STEP_S = 10e-9
 LINE_V = (3.0, 3.6)
+LINE_SWEEP_STEP_V = 0.1           # the dc bench's steps of VIN from the corner's vdd to each end
 STARTUP_RAMP_S = 10e-6
 STARTUP_READ_S = 50e-6            # 40 us after the end of the ramp
 STARTUP_STOP_S = 52e-6
@@ -375,6 +376,7 @@ def ldo_deck(sizing, source, name):
     if name != "load_step":
         lines += ["* reset before each analysis, so that every operating point starts from the nodesets; on the R/C",
                   "* extraction the source stepping failed in some mismatch samples from the states of the run before"]
+
     def at(load):
         return [*_nodesets_at(sizing, load), "reset", f"alter iload dc = {load:g}"]
 
@@ -384,10 +386,19 @@ def ldo_deck(sizing, source, name):
             lines += [*at(load), "op", "let vout_v = v(vout)", "print vout_v"]
         # every node at full load, for the drop from MP's drain to the VOUT pin (benches/dc_post.py)
         lines += ["set filetype=ascii", "write dc_full_load.raw"]
+        # VIN is swept from the corner's vdd to each end, so that only the first point, the state of op1,
+        # starts from the nodesets: on a clean clone a fresh .op at 3.6 V failed in one mismatch sample.
+        # A sweep of one point is a scalar, which cannot be indexed, so each end is read through a mask,
+        # and the first sweep's plot is kept by name, because ngspice numbers its plots unevenly.
+        low, high = LINE_V
+        half = LINE_SWEEP_STEP_V / 2
         lines += [f"let load_reg_mv = abs(op1.v(vout) - op{len(dc_loads)}.v(vout)) * 1000", "print load_reg_mv",
-                  *at(light), "alter vin dc = 3.0", "op",
-                  *at(light), "alter vin dc = 3.6", "op",
-                  f"let line_reg_mv = abs(op{len(dc_loads) + 2}.v(vout) - op{len(dc_loads) + 1}.v(vout)) * 1000",
+                  *at(light), "let vin_v = @vin[dc]", f"dc vin $&vin_v {low:g} {-LINE_SWEEP_STEP_V:g}",
+                  f"let vout_low = mean(v(vout) * (v(vin) lt {low + half:g})) * length(v(vout))",
+                  "set line_low = $curplot",
+                  *at(light), "let vin_v = @vin[dc]", f"dc vin $&vin_v {high:g} {LINE_SWEEP_STEP_V:g}",
+                  f"let vout_high = mean(v(vout) * (v(vin) gt {high - half:g})) * length(v(vout))",
+                  "let line_reg_mv = abs(vout_high - {$line_low}.vout_low) * 1000",
                   "print line_reg_mv"]
     elif name == "iq":
         lines += [*at(light), "op", f"let iq_ua = -i(vin) * 1e6 - {light * 1e6:g}", "print iq_ua",
