@@ -285,7 +285,7 @@ The resistors are drawn as straight rppd segments in series, joined on Metal1, w
 
 **Extraction.** signoff extracts every cell with wire resistance as well as capacitance (``parasitics = "rc"`` in signoff/ldo.toml), with Magic's typical extraction style: 88 mΩ per square on Metal2 to Metal5, 110 mΩ on Metal1, 9 Ω for each cut of Via1 to Via4 and 17 Ω for each diffusion contact. A net comes out in pieces, NET__*, joined by wire resistors Rw. Magic extracts every finger as its own transistor, 462 in ldo, each on its own pieces. omegapole/merge.py, run by ``make``, writes them back as 78 devices in 59 groups (the 57 devices of the schematic and the two groups of dummies, some of them split): fingers of one model on the same gate, bulk and pair of source and drain nets, with equal width and length, become one device with ng set to their count and the sums of width, areas and perimeters. A merged device meets its fingers' pieces of each net through one added resistor Rlump, from a node of its own to the piece at the electrical centre of its fingers, with the value that gives the fingers' mean voltage for equal currents. Fingers whose pieces lie more than 1 Ω apart on drain or source (10 Ω on the gate, 100 Ω on the bulk) are split into separate devices. Every Rw and Cw line of the extraction is kept. tests/test_merge.py compares a small R/C netlist and its merged form in ngspice, dc and ac within 0.1 %. On the two-line floorplan the merged and the unmerged R/C netlists gave load_reg_mv 15.385 against 15.378 mV, pm_light 74.44° against 74.39° and undershoot 310.43 against 310.45 mV at tt. signoff takes the merged netlist through ``extracted`` in signoff/ldo.toml, matches it against the schematic and compares its capacitance with Magic's.
 
-The benches run on the R/C netlist with ngspice's KLU solver (the noise testbench keeps the default one, which noise analysis needs), with a nodeset at every node from the sizing report's typical operating point at the bench's load and a reset before every analysis, and with the partial-pivoting threshold pivrel lowered from 1e-3 to 1e-6. With the defaults, the operating point failed in 3 of the 40 samples of the dc testbench and in 2 of the loop testbench: Newton from the eleven nodesets of the schematic never converged, and the source stepping that followed stopped on a singular matrix at a piece of VRR or EAD. With pivrel at 1e-6 the dc testbench passed in all 40 samples, and with the nodesets of every node the loop testbench as well (``signoff sim ... --samples 40``), in 3.5 minutes against 6.8 before. One run of each testbench at tt with ``signoff sim ... --corner tt --samples 0 -j 1``, all eight testbenches at once on one core each, took the times below, with signoff's own set-up included, on the tree of the run of "Results after extraction". The every-finger runs take signoff's own extraction of ldo through ``-D merged=``. The figures of the two netlists agree closely.
+The benches run on the R/C netlist with ngspice's KLU solver (the noise testbench keeps the default one, which noise analysis needs), with a nodeset at every node from the sizing report's typical operating point at the bench's load and a reset before every analysis, and with the partial-pivoting threshold pivrel lowered from 1e-3 to 1e-6. With the defaults, the operating point failed in 3 of the 40 samples of the dc testbench and in 2 of the loop testbench: Newton from the eleven nodesets of the schematic never converged, and the source stepping that followed stopped on a singular matrix at a piece of VRR or EAD. With pivrel at 1e-6 the dc testbench passed in all 40 samples, and with the nodesets of every node the loop testbench as well (``signoff sim ... --samples 40``), in 3.5 minutes against 6.8 before. Two builds of the same tree gave R/C netlists whose net pieces are numbered differently (the same 2215 Rw, 2273 Cw and 188 device lines), and on the clean clone of commit abfdfe8 the fresh operating point of the line figure at 3.6 V failed in sample 39. The dc testbench therefore sweeps VIN from the corner's supply to 3.0 V and to 3.6 V in steps of 0.1 V, so that only the first point, the state of its first operating point, starts from the nodesets; on that clone's netlist it then passed in all 40 samples. The other testbenches still start each load from the nodesets, and a build that numbers the pieces otherwise may stop on one of them. One run of each testbench at tt with ``signoff sim ... --corner tt --samples 0 -j 1``, all eight testbenches at once on one core each, took the times below, with signoff's own set-up included, on the tree of the run of "Results after extraction". The every-finger runs take signoff's own extraction of ldo through ``-D merged=``. The figures of the two netlists agree closely.
 
 ============ ============ ======== ====== ======================================================================
 testbench    every finger merged   ratio  figures at tt, every finger against merged
