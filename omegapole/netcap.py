@@ -2,7 +2,7 @@ import argparse
 import sys
 from collections import defaultdict
 
-from omegapole.merge import number
+from omegapole.merge import base, number
 
 SHOWN = 3
 
@@ -45,11 +45,6 @@ def read_capacitors(text):
     if not capacitors:
         raise NetcapError("no wiring capacitor (Cw line)")
     return capacitors, words
-
-
-def base(word):
-    """The net of a piece that resistance extraction split off, NET__SUFFIX, or the word itself."""
-    return word.split("__", 1)[0]
 
 
 def matching(net, words, ignore_case, pieces=False):

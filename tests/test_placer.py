@@ -132,6 +132,15 @@ def assemble(tmp_path, spec):
     return run(tmp_path, ASSEMBLE, case=path)
 
 
+def expect(result, message):
+    """The run passed where message is None, and failed with message otherwise."""
+    if message is None:
+        assert result.returncode == 0, result.stdout + result.stderr
+    else:
+        assert result.returncode != 0
+        assert message in result.stdout + result.stderr
+
+
 def variant(change):
     spec = copy.deepcopy(BASE)
     change(spec)
@@ -256,11 +265,7 @@ def test_bad_assembly_is_refused(tmp_path, change, message):
 ])
 def test_current_limits(tmp_path, amps, message):
     result = assemble(tmp_path, variant(lambda spec: spec["amps"].update(amps)))
-    if message is None:
-        assert result.returncode == 0, result.stdout + result.stderr
-    else:
-        assert result.returncode != 0
-        assert message in result.stdout + result.stderr
+    expect(result, message)
 
 
 @pytest.mark.parametrize("change", [
@@ -389,11 +394,7 @@ def test_label_sits_on_the_named_pin(sense_toy):
 ])
 def test_sense_width_limit(tmp_path, width, message):
     result = assemble(tmp_path, sensed(lambda spec: spec["senses"]["S"].__setitem__(2, width)))
-    if message is None:
-        assert result.returncode == 0, result.stdout + result.stderr
-    else:
-        assert result.returncode != 0
-        assert message in result.stdout + result.stderr
+    expect(result, message)
 
 
 # Metal3 drawn inside drv: its own trunk under the pin is fine, a wire 0.5 um below the tab is not.
@@ -403,11 +404,7 @@ def test_sense_width_limit(tmp_path, width, message):
 ])
 def test_sense_tab_keeps_clear_of_the_block(tmp_path, drawn, message):
     result = assemble(tmp_path, sensed(lambda spec: spec["lower"][0].append(drawn)))
-    if message is None:
-        assert result.returncode == 0, result.stdout + result.stderr
-    else:
-        assert result.returncode != 0
-        assert message in result.stdout + result.stderr
+    expect(result, message)
 
 
 @pytest.mark.parametrize("change, message", [
