@@ -436,6 +436,6 @@ figure_of_merit          none                                      265 ps (ff_ho
 
 The start-up testbench gives no value in 4 of the 40 samples at tt, where ngspice stops on a time step too small near the end of the ramp while the regulator rings with VR above VIN. The rows undershoot, startup and startup_peak stay on signoff/pending with these figures, and "Undershoot study" records the attempts on the undershoot. psr_worst misses at ss_hot and ss_cold and holds at the other corners. The rows rout_essf, rout_ssf and the stretch rows of the buffers at the full-load bias are in section "Buffers as sized".
 
-**Response time and figure of merit.** With the letter's definitions ("A 312 ps response-time LDO with enhanced super source follower in 28 nm CMOS", section "Simulation results", equation (3)) and C the whole on-chip capacitance of the block (137.2 pF, CL and every cap_cmim inside ldo), the load_step testbench gives T_R = 8.64 ns and FOM = 223 ps at tt (IQ 129 µA, IMAX 5 mA), against the letter's 312 ps and 3.12 ps from 120 pF, 26 mV, 10 mA and 100 µA, which tests/test_figures.py reproduces.
+**Response time and figure of merit.** We take the letter's equation (3) ("A 312 ps response-time LDO with enhanced super source follower in 28 nm CMOS", section "Simulation results") with C the whole on-chip capacitance of the block (137.2 pF, CL and every cap_cmim inside ldo) and ΔVOUT the figure of the row undershoot, the larger drop of the two edges. At tt that is the drop after the release, when VOUT comes back from its overshoot, whereas the letter takes the drop on the load rise, so our figures lie above what the letter's definition gives for this design. The load_step testbench gives T_R = 8.64 ns and FOM = 223 ps at tt (IQ 129 µA, IMAX 5 mA), against the letter's 312 ps and 3.12 ps from 120 pF, 26 mV on the load rise, 10 mA and 100 µA, which tests/test_figures.py reproduces.
 
 **Run times.** One run of each testbench at tt on the schematic, with signoff's own set-up included, takes 3.2 s (dc), 11.2 s (loop), 1.9 s (psr), 1.8 s (iq) and 1.8 s (noise) with ``signoff sim ... --samples 0`` on commit 58640e4. The transient testbenches take 18.8 s (load_step), 4.6 s (line_step) and 11.6 s (startup) in the same way on commit bb53159, one core each while other runs shared the machine. On commit 76685d2, while the design still rang, one load_step run took 42 to 54 s. The spec check of the run above took 256 s on 8 cores.
